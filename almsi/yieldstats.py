@@ -1,0 +1,112 @@
+import math
+import numbers
+
+from scipy.special import erfinv
+
+from .inputs import between_0_and_1, number, positive
+
+THREE_SIGMA_YIELD = 0.9973
+PAIR_COUNT_TOLERANCE = 1e-9       # relative, absorbs rounding before the ceiling
+
+
+# INPUT CHECKS
+
+def _fraction(value, name):
+    value = positive(name, value)
+    if value >= 1.0:
+        raise ValueError(f"{name} is a relative mismatch and must be below 1, got {value!r}")
+    return value
+
+
+def _count(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{name} must be a whole number of pairs, got {value!r}")
+    if value < 1:
+        raise ValueError(f"{name} must be at least 1, got {value!r}")
+    return int(value)
+
+
+# SINGLE PAIR
+
+def pair_sigma(area: float, a_mismatch: float) -> float:
+    """Standard deviation of dI/I of one pair (Combinational Mismatch Reduction, eq. 57), area in um2, a_mismatch in fraction*um (0.01 for 1%*um)."""
+    area = positive("area (um2)", area)
+    a_mismatch = positive("mismatch coefficient (fraction*um)", a_mismatch)
+    return a_mismatch / math.sqrt(area)
+
+
+def pair_probability(x: float, area: float, a_mismatch: float) -> float:
+    """Combinational Mismatch Reduction, eq. 59, the probability that |dI/I| of one pair is below x (fraction), area in um2, a_mismatch in fraction*um."""
+    x = _fraction(x, "mismatch limit x")
+    sigma = pair_sigma(area, a_mismatch)
+    return math.erf(x / (math.sqrt(2.0) * sigma))
+
+
+# SET OF N INDEPENDENT PAIRS
+
+def _best_of_n_quantile(count, yield_):
+    # Same as 1 - (1 - Y)**(1/N), written with log1p and expm1 to keep its
+    # digits when Y is close to 1 and N is large.
+    return -math.expm1(math.log1p(-yield_) / count)
+
+
+def set_mismatch(sigma: float, count: int, yield_: float) -> float:
+    """Combinational Mismatch Reduction, eq. 60, the mismatch |dI/I| that the best of count pairs, each of standard deviation sigma (fraction), meets with yield yield_."""
+    sigma = _fraction(sigma, "pair standard deviation sigma")
+    count = _count(count, "pair count")
+    yield_ = between_0_and_1("yield", yield_)
+
+    # Combinational Mismatch Reduction, eq. 60 prints sigma squared in front
+    # of the root. We use sigma itself, because only that reading gives the
+    # 0.95% of a single 10 um2 pair (A = 1%*um) at 99.73% quoted beside eq. 59.
+    return sigma * math.sqrt(2.0) * float(erfinv(_best_of_n_quantile(count, yield_)))
+
+
+def improvement(count: int, yield_: float) -> float:
+    """Ratio of the single-pair mismatch to the best-of-count mismatch at the same yield (Combinational Mismatch Reduction, eq. 61)."""
+    count = _count(count, "pair count")
+    yield_ = between_0_and_1("yield", yield_)
+    return float(erfinv(yield_)) / float(erfinv(_best_of_n_quantile(count, yield_)))
+
+
+def improvement_3sigma(count: int) -> float:
+    """Combinational Mismatch Reduction, eq. 62, the improvement at 99.73% with the single-pair mismatch taken as exactly 3 sigma."""
+    count = _count(count, "pair count")
+
+    # The numerator is the rounded 3 of eq. 62, so at one pair this returns
+    # 1.00001 and not the 1 of improvement(1, 0.9973).
+    return 3.0 / (math.sqrt(2.0) * float(erfinv(_best_of_n_quantile(count, THREE_SIGMA_YIELD))))
+
+
+# PAIRS NEEDED
+
+def pairs_needed(p: float, yield_: float) -> float:
+    """Combinational Mismatch Reduction, eq. 63, the real-valued number of pairs for yield yield_ when one pair passes with probability p."""
+    p = between_0_and_1("single-pair probability p", p)
+    yield_ = between_0_and_1("yield", yield_)
+    return math.log1p(-yield_) / math.log1p(-p)
+
+
+def pairs_for_improvement(improvement: float, yield_: float) -> float:
+    """Combinational Mismatch Reduction, eq. 64, the real-valued number of pairs that gives the stated improvement at yield yield_."""
+    improvement = number("improvement", improvement)
+    if improvement < 1.0:
+        raise ValueError(f"improvement must be at least 1, got {improvement!r}")
+    yield_ = between_0_and_1("yield", yield_)
+
+    # An improvement of many orders of magnitude underflows the single-pair
+    # probability, and the pair count then becomes a division by zero or infinite.
+    single_pass = math.erf(float(erfinv(yield_)) / improvement)
+    pairs = math.log1p(-yield_) / math.log1p(-single_pass) if single_pass > 0.0 else math.inf
+    if not math.isfinite(pairs):
+        raise ValueError(f"improvement {improvement!r} is too large to evaluate at yield {yield_!r}")
+    return pairs
+
+
+def whole_pairs(pairs: float) -> int:
+    """Number of pairs to build, the ceiling of eq. 63 or eq. 64 and never below one."""
+    pairs = positive("pair count", pairs)
+
+    # A result such as 21.000000000004 comes from rounding, not from a need
+    # for a 22nd pair, so a small relative margin is removed before the ceiling.
+    return max(1, math.ceil(pairs * (1.0 - PAIR_COUNT_TOLERANCE)))

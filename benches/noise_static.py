@@ -1,0 +1,116 @@
+import argparse
+import collections
+import re
+import sys
+from pathlib import Path
+
+from almsi.kits import load_corners
+from almsi.ngspice import SimulationError, run_deck
+from benches import op
+
+BAND = "dec 20 1k 1G"
+WIDE_BAND = "dec 20 1k 10G"     # past the second pole of the sample loop
+WHITE_BAND = (10e3, 20e3)       # flat part of the loop, where v(gate) = i/gm
+TOTAL = re.compile(r"onoise_total$")
+DEVICE = re.compile(r"onoise_total\.m\.(x[a-z0-9_]+)\.msky130_fd_pr__[np]fet_01v8(\.1overf)?$")
+SUBCIRCUIT_PART = re.compile(r"onoise_total\.m\.x[a-z0-9_]+\.msky130_fd_pr__[np]fet_01v8\.\w+$")
+CHANNEL = re.compile(r"onoise_total\.m\.(x[a-z0-9_]+)\.msky130_fd_pr__[np]fet_01v8\.id$")
+
+
+def deck(corner, iin_ua=0, band=BAND):
+    text = op.deck(corner, iin_ua)
+    control = text.index(".control")
+    return text[:control] + f""".control
+noise v(gate) iin {band} 1
+setplot noise2
+print all
+.endc
+.end
+"""
+
+
+def group_of(instance):
+    """Device group of an instance: its name without the unit number of a repeated device."""
+    return re.sub(r"_\d+$", "", instance)
+
+
+def thermal(raw, groups):
+    """Mean-square gate-voltage channel noise (the .id parts) of the named device groups."""
+    power = 0.0
+    found = set()
+    for name, value in raw.items():
+        match = CHANNEL.match(name)
+        if match is None:
+            continue
+        group = group_of(match[1])
+        if group in groups:
+            power += value ** 2
+            found.add(group)
+    missing = set(groups) - found
+    if missing:
+        raise SimulationError(f"ngspice listed no channel noise of {' '.join(sorted(missing))}")
+    return power
+
+
+def bandwidth_case(corner, work, groups=("xm1", "xj")):
+    """Channel noise of M1 and J at the gate: its white density and its whole integral, with gm and C.
+
+    The density comes from the power in a narrow band where the loop is flat, divided by its width.
+    """
+    low, high = WHITE_BAND
+    white = run_deck(deck(corner, band=f"lin 3 {low:g} {high:g}"), work, f"{corner.name}_white", op.TIMEOUT_S, kit=op.KIT)
+    whole = run_deck(deck(corner, band=WIDE_BAND), work, f"{corner.name}_whole", op.TIMEOUT_S, kit=op.KIT)
+    point = op.run_point(corner, 0, work)
+    return {
+        "density_v2_hz": thermal(white, groups) / (high - low),
+        "integral_v2": thermal(whole, groups),
+        "gm": point["gm"] * 1e-3,
+        "c": point["c"] * 1e-12,
+    }
+
+
+def shares(raw):
+    """Mean-square gate-voltage noise of each device group (instances without their unit number)."""
+    if "onoise_total" not in raw:
+        raise SimulationError("ngspice printed no onoise_total")
+    total = raw["onoise_total"] ** 2
+    groups = collections.Counter()
+    flicker = collections.Counter()
+    for name, value in raw.items():
+        match = DEVICE.match(name)
+        if match is None:
+            if name.startswith("onoise_total.") and not SUBCIRCUIT_PART.match(name):
+                raise SimulationError(f"unread noise contribution {name}")
+            continue
+        group = group_of(match[1])
+        (flicker if match[2] else groups)[group] += value ** 2
+    if not groups:
+        raise SimulationError("ngspice listed no device contributions")
+    return total, groups, flicker
+
+
+def report(corner_name, total, groups, flicker):
+    lines = [f"{corner_name}: gate noise {total ** 0.5 * 1e6:.1f} uV rms over {BAND}, "
+             f"sum of devices {sum(groups.values()) ** 0.5 * 1e6:.1f} uV rms",
+             "| Device group | Share of gate noise power | 1/f part |", "|---|---|---|"]
+    for group, power in groups.most_common():
+        lines.append(f"| {group} | {100 * power / total:.1f}% | {100 * flicker[group] / total:.1f}% |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.noise_static")
+    parser.add_argument("corners", nargs="*", default=["tt"])
+    parser.add_argument("--work", default="build/noise_static")
+    args = parser.parse_args(argv)
+    known = {corner.name: corner for corner in load_corners(op.LIMITS)}
+    for name in args.corners:
+        if name not in known:
+            raise SystemExit(f"unknown corner {name}; the limits file has {' '.join(known)}")
+        raw = run_deck(deck(known[name]), op.ROOT / args.work, name, op.TIMEOUT_S, kit=op.KIT)
+        print(report(name, *shares(raw)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

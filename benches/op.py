@@ -1,0 +1,343 @@
+import argparse
+import concurrent.futures
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from almsi.kits import corner_header, load_corners
+from almsi.ngspice import SimulationError, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "si_cell.limits.toml"
+NETLIST = ROOT / "cells" / "si_cell.spice"
+PENDING = ROOT / "signoff" / "pending"
+KIT = "sky130A"
+INPUTS_UA = (-50, 0, 50)
+IBIAS_UA = 10
+IOUT_V = 0.6                  # output node held apart, the output switch is off
+TIMEOUT_S = 600               # aborts the whole run, never marks one point failed
+AC_HZ = 1e6                   # two-port read well below the sample-loop poles
+
+# (name, text, unit, lowest allowed, highest allowed); no bound is a level for the reader
+LINES = [
+    ("m1_triode_margin", "M1 triode margin, Vov - VSD", "V", 0.0, None),
+    ("j_headroom", "J's cascode headroom, Vds - Vdsat of the cascode", "V", 0.0, None),
+    ("j_margin", "J saturation margin, Vds - Vdsat", "V", 0.0, None),
+    ("ms_overdrive", "MS overdrive, Vgs - Vt", "V", 0.2, None),
+    ("m2_margin", "M2 cascode saturation margin", "V", 0.0, None),
+    ("a1_cascode_margin", "A1 cascode saturation margin, least of two", "V", 0.0, None),
+    ("a1_swing_margin", "A1 output devices saturated, least margin", "V", 0.0, None),
+    ("a1_out", "A1 output level (gate of M2)", "V", None, None),
+    ("jc_gate", "J's cascode gate (plain cascode, no A2)", "V", None, None),
+    ("vsd", "VSD of M1", "V", None, None),
+    ("gate", "gate of M1", "V", None, None),
+    ("k", "K of eq. 2.18, from C, Cd, gx and gm of the two-port", "", 1.5, None),
+    ("k_loop", "sample-loop damping read off the response, A1 and M2 included", "", 1.0, None),
+    ("tau", "tau, from the sample-loop response", "ns", None, 8.0),
+    ("c", "C, gate node capacitance", "pF", None, None),
+    ("cd", "Cd, x node capacitance", "pF", None, None),
+    ("gx", "gx, gate switch conductance", "mA/V", None, None),
+    ("gm", "gm of M1 seen at x", "mA/V", None, None),
+    ("idd", "supply current, reference included", "uA", None, 400.0),
+]
+
+DEVICES = {
+    "m1": "xm1_0", "m2": "xm2_0", "j": "xj_0", "jc": "xjc_0", "ms": "xms_0",
+    "a1ca": "xa1ca", "a1cb": "xa1cb", "a1na": "xa1na",
+}
+QUANTITIES = ("vgs", "vds", "vth", "vdsat", "gds", "gm", "cgg")
+
+
+# DECK
+
+def flat_core(netlist):
+    """The core's devices at the top level, so that the bench can drive the gate and x nodes."""
+    lines, inside, ports = [], False, None
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "si_core"]:
+            inside, ports = True, words[2:]
+        elif words[:1] == [".ends"] and inside:
+            inside = False
+        elif inside:
+            lines.append(line)
+    if ports is None:
+        raise SimulationError(f"{netlist}: no .subckt si_core")
+    return ports, "\n".join(lines)
+
+
+def device_vector(instance, quantity):
+    model = "pfet" if instance.startswith(("xm1", "xm2", "xa1c", "xa1s")) else "nfet"
+    return f"@m.{instance}.msky130_fd_pr__{model}_01v8[{quantity}]"
+
+
+def deck(corner, iin_ua, netlist=NETLIST):
+    ports, body = flat_core(netlist)
+    expected = {"vdd", "vss", "ibias", "iin", "iout", "phi1", "phi1_b", "phi1_gate", "phi1_dummy", "phi2", "phi2_b"}
+    if set(ports) != expected:
+        raise SimulationError(f"{netlist}: si_core ports {' '.join(ports)} are not the expected ones")
+
+    probes = []
+    for key, instance in DEVICES.items():
+        for quantity in QUANTITIES:
+            probes.append(f"let {key}_{quantity} = {device_vector(instance, quantity)}")
+            probes.append(f"print {key}_{quantity}")
+    probe_text = "\n".join(probes)
+
+    return f"""* si_core operating point, {corner.name}, iin {iin_ua} uA
+{corner_header(KIT, corner)}
+{body}
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+ibias vdd ibias {IBIAS_UA}u
+iin 0 iin dc {iin_ua}u ac 1
+igate 0 gate dc 0 ac 0
+vout iout 0 {IOUT_V}
+* sample state: input and gate switches on, dummy and output switch off
+vphi1 phi1 0 {{vdd}}
+vphi1b phi1_b 0 0
+vphigate phi1_gate 0 {{vdd}}
+vphidummy phi1_dummy 0 0
+vphi2 phi2 0 0
+vphi2b phi2_b 0 {{vdd}}
+.control
+op
+let idd = -i(vsupply)
+print idd
+let gate = v(gate)
+print gate
+let vsd = v(vdd) - v(drain)
+print vsd
+let a1_out = v(a1out)
+print a1_out
+let jc_gate = v(vcn)
+print jc_gate
+{probe_text}
+ac dec 40 1k 10G
+wrdata loop.txt v(gate)
+ac lin 1 {AC_HZ:g} {AC_HZ:g}
+wrdata from_x.txt v(x) v(gate)
+alter iin acmag = 0
+alter igate acmag = 1
+ac lin 1 {AC_HZ:g} {AC_HZ:g}
+wrdata from_gate.txt v(x) v(gate)
+.endc
+.end
+"""
+
+
+# FIGURES
+
+def read_complex(path, columns):
+    if not Path(path).is_file():
+        raise SimulationError(f"{path}: ngspice wrote no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[1] < 3 * columns:
+        raise SimulationError(f"{path}: expected {columns} complex columns")
+    return [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(columns)], data[:, 0]
+
+
+def loop_response(frequency, response):
+    """K and tau of the sample loop, from v(gate) per unit iin.
+
+    For the two-pole loop of eqs. 2.11 to 2.19 the phase has fallen by 90 degrees at the natural
+    frequency, where the magnitude is H(0)/(2K), and tau_d = 2K/wn. The A1 loop adds poles near wn,
+    so on the cell this reads lower than eq. 2.18 does from the element values.
+    """
+    if len(frequency) < 3:
+        raise SimulationError("loop response has too few points")
+    phase = np.unwrap(np.angle(response / response[0]))
+    below = np.nonzero(phase < -math.pi / 2)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise SimulationError("the loop response never turns by 90 degrees")
+    index = below[0]
+    natural = np.interp(-math.pi / 2, [phase[index], phase[index - 1]], [frequency[index], frequency[index - 1]])
+    magnitude = np.interp(natural, frequency, np.abs(response))
+    k = abs(response[0]) / (2 * magnitude)
+    tau = 2 * k / (2 * math.pi * natural)
+    return k, tau
+
+
+def two_port_k(from_x, from_gate, frequency):
+    """K of eq. 2.18 from C, Cd, gx and gm read off the admittance matrix of the gate and x nodes."""
+    impedance = np.array([[from_x[0], from_gate[0]], [from_x[1], from_gate[1]]])
+    admittance = np.linalg.inv(impedance)
+    omega = 2 * math.pi * frequency
+    cd = admittance[0, 0].imag / omega
+    c = admittance[1, 1].imag / omega
+    gx = -admittance[1, 0].real
+    gm = admittance[0, 1].real + gx
+    if min(cd, c, gx, gm) <= 0:
+        raise SimulationError(f"two-port elements out of sense: C {c:.3g}, Cd {cd:.3g}, gx {gx:.3g}, gm {gm:.3g}")
+    k = (c + cd) / (2 * math.sqrt(c * cd)) * math.sqrt(gx / gm)
+    return {"c": c, "cd": cd, "gx": gx, "gm": gm, "k": k}
+
+
+def figures(raw, folder):
+    """The budget lines from one run's printed quantities and its AC files."""
+    def get(name):
+        if name not in raw:
+            raise SimulationError(f"{folder}: ngspice printed no {name}")
+        return raw[name]
+
+    def margin(key):
+        return abs(get(f"{key}_vds")) - abs(get(f"{key}_vdsat"))
+
+    levels = {
+        "m1_triode_margin": abs(get("m1_vgs")) - abs(get("m1_vth")) - abs(get("m1_vds")),
+        "j_headroom": margin("jc"),
+        "j_margin": margin("j"),
+        "ms_overdrive": get("ms_vgs") - get("ms_vth"),
+        "m2_margin": margin("m2"),
+        "a1_cascode_margin": min(margin("a1ca"), margin("a1cb")),
+        "a1_swing_margin": min(margin("a1na"), margin("a1ca")),
+        "a1_out": get("a1_out"),
+        "jc_gate": get("jc_gate"),
+        "vsd": get("vsd"),
+        "gate": get("gate"),
+        "idd": get("idd") * 1e6,
+        "devices": {key: value for key, value in raw.items() if key.split("_")[0] in DEVICES},
+    }
+
+    loop, frequency = read_complex(folder / "loop.txt", 1)
+    k, tau = loop_response(frequency, loop[0])
+    from_x, single = read_complex(folder / "from_x.txt", 2)
+    from_gate, _ = read_complex(folder / "from_gate.txt", 2)
+    port = two_port_k([value[0] for value in from_x], [value[0] for value in from_gate], single[0])
+
+    return levels | {
+        "k": port["k"],
+        "k_loop": k,
+        "tau": tau * 1e9,
+        "c": port["c"] * 1e12,
+        "cd": port["cd"] * 1e12,
+        "gx": port["gx"] * 1e3,
+        "gm": port["gm"] * 1e3,
+    }
+
+
+def run_point(corner, iin_ua, work, netlist=NETLIST):
+    name = f"{corner.name}_{'m' if iin_ua < 0 else 'p'}{abs(iin_ua)}"
+    raw = run_deck(deck(corner, iin_ua, netlist), work, name, TIMEOUT_S, kit=KIT)
+    return figures(raw, Path(work) / name)
+
+
+def run_all(work, netlist=NETLIST, limits=LIMITS, workers=None):
+    corners = load_corners(limits)
+    points = [(corner, iin) for corner in corners for iin in INPUTS_UA]
+    workers = workers or len(os.sched_getaffinity(0))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_point, corner, iin, work, netlist) for corner, iin in points]
+        results = [future.result() for future in futures]
+    return [(corner.name, iin, result) for (corner, iin), result in zip(points, results)]
+
+
+# JUDGEMENT
+
+def worst(results, name):
+    """The worst value of one line over every corner and input, and where it lies."""
+    _, text, unit, low, high = next(line for line in LINES if line[0] == name)
+    values = [(result[name], corner, iin) for corner, iin, result in results]
+    if low is not None:
+        return min(values)
+    if high is not None:
+        return max(values)
+    return None
+
+
+def failing(results):
+    """Lines whose worst value breaks its bound, with that value."""
+    found = {}
+    for name, text, unit, low, high in LINES:
+        picked = worst(results, name)
+        if picked is None:
+            continue
+        value = picked[0]
+        if (low is not None and not value >= low) or (high is not None and not value <= high):
+            found[name] = picked
+    return found
+
+
+def pending_rows(path=PENDING):
+    rows = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("almsi:op:"):
+            rows.add(words[0].removeprefix("almsi:op:"))
+    return rows
+
+
+# REPORT
+
+def bound_text(low, high):
+    if low is not None:
+        return f">= {low:g}"
+    if high is not None:
+        return f"<= {high:g}"
+    return "level"
+
+
+def table(results, command, commit):
+    names = [line[0] for line in LINES]
+    out = [
+        "# si_core operating point",
+        "",
+        f"Made by `{command}` at commit {commit}, on the core `si_core` of the schematic `cells/si_cell.spice` with the switches held in",
+        f"the sample state, ibias = {IBIAS_UA} uA and iout held at {IOUT_V} V. Corners come from the locked limits file.",
+        "",
+        "## Budget lines",
+        "",
+        "| Line | Figure | Bound | Worst | Where | Met |",
+        "|---|---|---|---|---|---|",
+    ]
+    bad = failing(results)
+    for name, text, unit, low, high in LINES:
+        picked = worst(results, name)
+        if picked is None:
+            continue
+        value, corner, iin = picked
+        shown_unit = f" {unit}" if unit else ""
+        out.append(f"| {name} | {text} | {bound_text(low, high)}{shown_unit} | {value:.3f} | {corner}, {iin:+d} uA | {'no' if name in bad else 'yes'} |")
+
+    out += ["", "## Every point", "", "| Corner | iin (uA) | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+    for corner, iin, result in results:
+        out.append(f"| {corner} | {iin:+d} | " + " | ".join(f"{result[name]:.3f}" for name in names) + " |")
+    return "\n".join(out) + "\n"
+
+
+def commit_text():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git)"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.op")
+    parser.add_argument("--work", default="build/op", help="run folders")
+    parser.add_argument("--write", help="also write the table to this file")
+    args = parser.parse_args(argv)
+
+    results = run_all(ROOT / args.work)
+    command = "python3 -m benches.op" + (f" --write {args.write}" if args.write else "")
+    text = table(results, command, commit_text())
+    print(text)
+    if args.write:
+        Path(args.write).write_text(text)
+    bad = failing(results)
+    for name, (value, corner, iin) in bad.items():
+        print(f"fails: {name} = {value:.3f} at {corner}, {iin:+d} uA", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+values:
+  fingers: 2
+  r_top: [1000
+  r_bottom: 2000

@@ -1,0 +1,2 @@
+values:
+  fingers: 2

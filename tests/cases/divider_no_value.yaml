@@ -1,0 +1,4 @@
+values:
+  fingers: 2
+  r_top: {why: "left open"}
+  r_bottom: 2000

@@ -1,0 +1,142 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from almsi.kits import Corner, KitError, available_kits, corner_header, get_kit, load_corners
+from almsi.ngspice import run_deck
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def included_files(header):
+    return [Path(path) for path in re.findall(r'^\.(?:include|lib) "([^"]+)"', header, re.M)]
+
+
+# KITS
+
+def test_known_kits():
+    sky130 = get_kit("sky130A")
+    assert (sky130.vdd, sky130.nmos, sky130.pmos) == (1.8, "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+    assert sky130.library_path().is_file()
+    ihp = get_kit("ihp-sg13g2")
+    assert (ihp.vdd, ihp.nmos, ihp.pmos) == (1.2, "sg13_lv_nmos", "sg13_lv_pmos")
+    assert ihp.library_path().name == "cornerMOSlv.lib"
+    assert ihp.startup_path().is_file()
+
+
+def test_unknown_kit_lists_the_kits_found():
+    with pytest.raises(KitError, match="nokit") as caught:
+        get_kit("nokit")
+    assert "sky130A" in str(caught.value)
+
+
+def test_only_kits_with_a_model_library_are_listed(tmp_path, monkeypatch):
+    library = tmp_path / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert available_kits() == ["ihp-sg13g2"]
+    with pytest.raises(KitError, match="sky130A") as caught:
+        get_kit("sky130A")
+    assert "found under $PDK_ROOT: ihp-sg13g2" in str(caught.value)
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        get_kit("sky130A")
+
+
+# CORNERS
+
+def test_load_corners():
+    corners = load_corners(CASES / "corners.limits.toml")
+    assert [corner.name for corner in corners] == ["tt", "ss_hot", "ff_cold"]
+    assert corners[0] == Corner("tt", "tt", 1.8, 27.0)
+    assert corners[1] == Corner("ss_hot", "ss", 1.71, 85.0, "high", "high")
+    assert corners[2].res == corners[2].cap == "low"
+
+
+def test_load_corners_of_the_project_limits():
+    corners = load_corners(ROOT / "signoff/si_cell.limits.toml")
+    assert [corner.name for corner in corners] == ["tt", "ss_hot", "ss_cold", "fs_hot", "ff_cold"]
+    for corner in corners:
+        assert "* corner" in corner_header("sky130A", corner)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("corner_without_vdd.limits.toml", "missing field vdd"),
+    ("corners_garbled.limits.toml", "corners_garbled"),
+    ("no_corners.limits.toml", r"no \[\[corner\]\]"),
+    ("absent.limits.toml", "no such limits file"),
+])
+def test_bad_limits_file_fails(case, message):
+    with pytest.raises(KitError, match=message):
+        load_corners(CASES / case)
+
+
+@pytest.mark.parametrize("corner, message", [
+    ({"name": "odd", "process": "tf", "vdd": 1.8, "temp": 27}, "process"),
+    ({"name": "half", "process": "ss", "vdd": 1.8, "temp": 27, "res": "high"}, "both"),
+    ({"name": "wrong", "process": "ss", "vdd": 1.8, "temp": 27, "res": "wcs", "cap": "wcs"}, "res"),
+    ({"name": "text", "process": "ss", "vdd": "1.8", "temp": 27}, "vdd must be a number"),
+    ({"name": "extra", "process": "ss", "vdd": 1.8, "temp": 27, "rho": 1}, "unknown field rho"),
+])
+def test_bad_corner_fails(corner, message):
+    with pytest.raises(KitError, match=message):
+        corner_header("sky130A", corner)
+
+
+# HEADERS
+
+def test_typical_header_copies_the_section():
+    header = corner_header("sky130A", {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27})
+    files = included_files(header)
+    assert files and all(path.is_absolute() and path.is_file() for path in files)
+    assert any(path.name == "parameters_fet_tt.spice" for path in files)
+    assert "parameters_res_nom" in header and "res_typical__cap_typical" in header
+    assert ".param MC_MM_SWITCH=0" in header
+    assert header.rstrip().endswith(".temp 27\n.param vdd=1.8")
+
+
+def test_passive_corner_is_swapped_in():
+    header = corner_header("sky130A", Corner("ss_hot", "ss", 1.71, 85, "high", "high"))
+    names = [path.name for path in included_files(header)]
+    assert "parameters_fet_ss.spice" in names
+    assert {"parameters_res_high.spice", "parameters_cap_high.spice", "res_high__cap_high.spice"} <= set(names)
+    assert "_nom" not in header and "typical" not in header
+    assert all(path.is_file() for path in included_files(header))
+    assert ".temp 85" in header and ".param vdd=1.71" in header
+
+
+def test_mismatch_section():
+    header = corner_header("sky130A", Corner("tt", "tt", 1.8, 27), mismatch=True)
+    assert ".param MC_MM_SWITCH=1" in header
+
+
+def test_ihp_header():
+    header = corner_header("ihp-sg13g2", Corner("ss", "ss", 1.08, 85, "wcs", "wcs"))
+    sections = re.findall(r'^\.lib "([^"]+)" (\S+)$', header, re.M)
+    assert [(Path(path).name, section) for path, section in sections] == [
+        ("cornerMOSlv.lib", "mos_ss"), ("cornerRES.lib", "res_wcs"), ("cornerCAP.lib", "cap_wcs")]
+    assert ".param vdd=1.08" in header
+
+
+def passives(tmp_path, corner):
+    text = f"mim capacitor and poly resistor at {corner.name}\n" + corner_header("sky130A", corner)
+    text += (CASES / "passives.sp").read_text()
+    return run_deck(text, tmp_path, corner.name, 60, kit="sky130A", expect=["cmim", "rbody"])
+
+
+def test_passive_corners_move_the_mim_and_the_resistor(tmp_path):
+    typical = passives(tmp_path, Corner("ss_typ", "ss", 1.71, 85))
+    high = passives(tmp_path, Corner("ss_hot", "ss", 1.71, 85, "high", "high"))
+    low = passives(tmp_path, Corner("ff_cold", "ff", 1.89, 85, "low", "low"))
+
+    assert 1.7e-12 < typical["cmim"] < 1.95e-12
+    assert high["cmim"] > 1.05 * typical["cmim"]
+    assert low["cmim"] < 0.95 * typical["cmim"]
+    assert high["rbody"] > 1.05 * typical["rbody"]
+    assert low["rbody"] < 0.95 * typical["rbody"]

@@ -1,0 +1,187 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from almsi.kits import load_corners
+from almsi.ngspice import SimulationError
+from benches import op
+
+CASES = Path(__file__).parent / "cases"
+MIM_AREA_FF_UM2 = 2.0          # sky130_fd_pr__cap_mim_m3_1 at typical passives
+MIM_PERIMETER_FF_UM = 0.19
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    return op.run_all(tmp_path_factory.mktemp("op"))
+
+
+def units(prefix):
+    return [line.split() for line in op.NETLIST.read_text().splitlines() if line.startswith(prefix)]
+
+
+def size(words, key):
+    return float(next(word for word in words if word.startswith(key + "=")).split("=")[1])
+
+
+# THE CELL AT FIVE CORNERS
+
+def test_every_corner_and_input_is_run(results):
+    corners = [corner.name for corner in load_corners(op.LIMITS)]
+    assert [(corner, iin) for corner, iin, _ in results] == [(corner, iin) for corner in corners for iin in op.INPUTS_UA]
+    assert corners == ["tt", "ss_hot", "ss_cold", "fs_hot", "ff_cold"]
+
+
+def test_failing_lines_are_exactly_the_listed_misses(results):
+    failing = set(op.failing(results))
+    listed = op.pending_rows()
+    assert failing - listed == set(), f"budget lines that fail and are not in signoff/pending: {failing - listed}"
+    assert listed - failing == set(), f"signoff/pending lists budget lines that now pass: {listed - failing}"
+
+
+def test_two_port_elements_agree_with_device_values(results):
+    """C against the MIM formula plus M1's gate capacitance, gx and gm against the devices' own."""
+    corner, iin, typical = next(result for result in results if result[0] == "tt" and result[1] == 0)
+    devices = typical["devices"]
+
+    mim = sum(size(words, "w") * size(words, "l") * MIM_AREA_FF_UM2
+              + 2 * (size(words, "w") + size(words, "l")) * MIM_PERIMETER_FF_UM for words in units("xcm_")) * 1e-3
+    gate_pf = mim + len(units("xm1_")) * devices["m1_cgg"] * 1e12
+    assert typical["c"] == pytest.approx(gate_pf, rel=0.1)
+    assert typical["gx"] == pytest.approx(len(units("xms_")) * devices["ms_gds"] * 1e3, rel=0.1)
+    assert typical["gm"] == pytest.approx(len(units("xm1_")) * devices["m1_gm"] * 1e3, rel=0.1)
+
+    # tau from the loop response against C/gm of eq. 2.12
+    assert typical["tau"] == pytest.approx(typical["c"] / typical["gm"], rel=0.15)
+
+
+# LOOP RESPONSE
+
+def two_pole(k, tau_d):
+    frequency = np.logspace(3, 11, 600)
+    s = 2j * math.pi * frequency
+    tau_p = tau_d / (4 * k * k)
+    return frequency, 1 / (1 + s * tau_d + s * s * tau_d * tau_p)
+
+
+@pytest.mark.parametrize("k", [0.7, 1.0, 1.7, 3.0])
+def test_loop_response_returns_k_and_tau_of_a_two_pole_loop(k):
+    frequency, response = two_pole(k, 5e-9)
+    found_k, found_tau = op.loop_response(frequency, response)
+    assert found_k == pytest.approx(k, rel=0.02)
+    assert found_tau == pytest.approx(5e-9, rel=0.02, abs=0)
+
+
+def test_loop_response_that_never_turns_fails():
+    frequency = np.logspace(3, 6, 50)
+    with pytest.raises(SimulationError, match="90 degrees"):
+        op.loop_response(frequency, 1 / (1 + 2j * math.pi * frequency * 1e-9))
+
+
+def test_two_port_k_matches_eq_2_18():
+    c, cd, gx, gm = 2e-12, 0.1e-12, 2e-3, 0.4e-3
+    omega = 2 * math.pi * 1e6
+    admittance = np.array([[1j * omega * cd + gx, gm - gx], [-gx, 1j * omega * c + gx]])
+    impedance = np.linalg.inv(admittance)
+    port = op.two_port_k(impedance[:, 0], impedance[:, 1], 1e6)
+    assert port["k"] == pytest.approx((c + cd) / (2 * math.sqrt(c * cd)) * math.sqrt(gx / gm), rel=1e-6)
+    assert port["c"] == pytest.approx(c, rel=1e-6, abs=0)
+    assert port["cd"] == pytest.approx(cd, rel=1e-6, abs=0)
+
+
+def test_two_port_with_a_negative_element_fails():
+    omega = 2 * math.pi * 1e6
+    admittance = np.array([[1j * omega * 1e-13 + 2e-3, -2.4e-3], [-2e-3, 1j * omega * 2e-12 + 2e-3]])
+    impedance = np.linalg.inv(admittance)
+    with pytest.raises(SimulationError, match="out of sense"):
+        op.two_port_k(impedance[:, 0], impedance[:, 1], 1e6)
+
+
+# JUDGEMENT
+
+def point(**values):
+    base = {name: 1.0 for name, *_ in op.LINES}
+    base.update(values)
+    return base
+
+
+def test_worst_takes_the_least_for_a_lower_bound_in_both_orders():
+    first = [("tt", 0, point(j_headroom=0.2)), ("ss_cold", -50, point(j_headroom=0.05))]
+    assert op.worst(first, "j_headroom") == (0.05, "ss_cold", -50)
+    assert op.worst(first[::-1], "j_headroom") == (0.05, "ss_cold", -50)
+
+
+def test_worst_takes_the_greatest_for_an_upper_bound_in_both_orders():
+    first = [("tt", 0, point(tau=5.0)), ("fs_hot", 50, point(tau=7.5))]
+    assert op.worst(first, "tau") == (7.5, "fs_hot", 50)
+    assert op.worst(first[::-1], "tau") == (7.5, "fs_hot", 50)
+
+
+@pytest.mark.parametrize("name, passing, past", [
+    ("m1_triode_margin", 0.001, -0.001),
+    ("ms_overdrive", 0.201, 0.199),
+    ("k", 1.501, 1.499),
+    ("k_loop", 1.001, 0.999),
+    ("tau", 7.99, 8.01),
+    ("idd", 399.0, 401.0),
+])
+def test_a_value_just_past_each_bound_fails(name, passing, past):
+    assert name not in op.failing([("tt", 0, point(**{name: passing}))])
+    assert name in op.failing([("tt", 0, point(**{name: past}))])
+
+
+def test_a_missing_figure_is_not_a_pass():
+    assert "k" in op.failing([("tt", 0, point(k=float("nan")))])
+
+
+def test_a_level_has_no_bound():
+    assert op.worst([("tt", 0, point(a1_out=0.1))], "a1_out") is None
+
+
+def test_figures_without_a_printed_quantity_fail(tmp_path):
+    with pytest.raises(SimulationError, match="printed no"):
+        op.figures({"idd": 1e-4}, tmp_path)
+
+
+def test_a_netlist_without_the_core_fails(tmp_path):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* nothing\n.subckt other a b\n.ends\n")
+    with pytest.raises(SimulationError, match="no .subckt si_core"):
+        op.flat_core(netlist)
+
+
+def test_a_core_with_other_ports_fails(tmp_path):
+    netlist = tmp_path / "ports.spice"
+    netlist.write_text(".subckt si_core vdd vss ibias\n.ends\n")
+    corner = load_corners(op.LIMITS)[0]
+    with pytest.raises(SimulationError, match="ports"):
+        op.deck(corner, 0, netlist)
+
+
+def test_pending_rows_are_read(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# OWN\nalmsi:op:k                  1.42 at fs_hot\nsi_cell:drc   layout\n")
+    assert op.pending_rows(pending) == {"k"}
+
+
+def test_a_missing_ac_file_fails(tmp_path):
+    raw = {f"{key}_{quantity}": 0.5 for key in op.DEVICES for quantity in op.QUANTITIES}
+    raw.update(idd=1e-4, gate=0.5, vsd=0.1, a1_out=0.5, jc_gate=0.9)
+    with pytest.raises(SimulationError, match="wrote no such file"):
+        op.figures(raw, tmp_path)
+
+
+def test_a_garbled_ac_file_fails(tmp_path):
+    (tmp_path / "loop.txt").write_text("1e3 0.5 nan-ish\n")
+    with pytest.raises(SimulationError, match="loop.txt"):
+        op.read_complex(tmp_path / "loop.txt", 1)
+
+
+def test_supply_current_against_the_sum_of_branches(results):
+    """J less the input through M1, plus seven 10 uA branches: ibias, three bias diodes, the replica, A1's two sources."""
+    for corner, iin, result in results:
+        branches = 100 - iin + 7 * op.IBIAS_UA
+        assert result["idd"] == pytest.approx(branches, rel=0.1), (corner, iin)
