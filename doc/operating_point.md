@@ -1,6 +1,6 @@
 # si_core operating point
 
-Made by `python3 -m benches.op --write doc/operating_point.md` at commit 003460e, on the core `si_core` of the schematic `cells/si_cell.spice` with the switches held in
+Made by `python3 -m benches.op --write doc/operating_point.md` at commit 7718e6e, on the core `si_core` of the schematic `cells/si_cell.spice` with the switches held in
 the sample state, ibias = 10 uA and iout held at 0.6 V. Corners come from the locked limits file.
 
 ## Budget lines
