@@ -180,8 +180,8 @@ def two_port_k(from_x, from_gate, frequency):
     return {"c": c, "cd": cd, "gx": gx, "gm": gm, "k": k}
 
 
-def figures(raw, folder):
-    """The budget lines from one run's printed quantities and its AC files."""
+def levels(raw, folder):
+    """The budget lines that the operating-point quantities printed by the run in folder give."""
     def get(name):
         if name not in raw:
             raise SimulationError(f"{folder}: ngspice printed no {name}")
@@ -190,7 +190,7 @@ def figures(raw, folder):
     def margin(key):
         return abs(get(f"{key}_vds")) - abs(get(f"{key}_vdsat"))
 
-    levels = {
+    return {
         "m1_triode_margin": abs(get("m1_vgs")) - abs(get("m1_vth")) - abs(get("m1_vds")),
         "j_headroom": margin("jc"),
         "j_margin": margin("j"),
@@ -206,13 +206,17 @@ def figures(raw, folder):
         "devices": {key: value for key, value in raw.items() if key.split("_")[0] in DEVICES},
     }
 
+
+def figures(raw, folder):
+    """The budget lines from one run's printed quantities and its AC files."""
+    found = levels(raw, folder)
     loop, frequency = read_complex(folder / "loop.txt", 1)
     k, tau = loop_response(frequency, loop[0])
     from_x, single = read_complex(folder / "from_x.txt", 2)
     from_gate, _ = read_complex(folder / "from_gate.txt", 2)
     port = two_port_k([value[0] for value in from_x], [value[0] for value in from_gate], single[0])
 
-    return levels | {
+    return found | {
         "k": port["k"],
         "k_loop": k,
         "tau": tau * 1e9,

@@ -167,9 +167,28 @@ def test_pending_rows_are_read(tmp_path):
     assert op.pending_rows(pending) == {"k"}
 
 
-def test_a_missing_ac_file_fails(tmp_path):
+def printed(**values):
     raw = {f"{key}_{quantity}": 0.5 for key in op.DEVICES for quantity in op.QUANTITIES}
     raw.update(idd=1e-4, gate=0.5, vsd=0.1, a1_out=0.5, jc_gate=0.9)
+    raw.update(values)
+    return raw
+
+
+@pytest.mark.parametrize("first, second", [("a1ca", "a1cb"), ("a1cb", "a1ca")])
+def test_a1_cascode_margin_is_the_least_of_the_two_cascodes_in_both_orders(first, second):
+    # margin = |vds| - |vdsat|: 0.1 V on one cascode, 0.3 V on the other
+    found = op.levels(printed(**{f"{first}_vds": 0.3, f"{first}_vdsat": 0.2, f"{second}_vds": 0.5, f"{second}_vdsat": 0.2}), "run")
+    assert found["a1_cascode_margin"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("first, second", [("a1na", "a1ca"), ("a1ca", "a1na")])
+def test_a1_swing_margin_is_the_least_of_its_two_devices_in_both_orders(first, second):
+    found = op.levels(printed(**{f"{first}_vds": -0.3, f"{first}_vdsat": -0.2, f"{second}_vds": -0.5, f"{second}_vdsat": -0.2}), "run")
+    assert found["a1_swing_margin"] == pytest.approx(0.1)
+
+
+def test_a_missing_ac_file_fails(tmp_path):
+    raw = printed()
     with pytest.raises(SimulationError, match="wrote no such file"):
         op.figures(raw, tmp_path)
 

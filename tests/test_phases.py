@@ -96,8 +96,8 @@ def test_input_switch_opening_before_the_gate_switch_fails_gate_input_gap():
 
 
 def test_least_takes_the_smallest_cycle_in_both_orders():
-    assert phases.least({"gate_dummy_gap_ns": [0.3, 0.12, 0.2]})["gate_dummy_gap_ns"] == 0.12
-    assert phases.least({"gate_dummy_gap_ns": [0.2, 0.12, 0.3][::-1]})["gate_dummy_gap_ns"] == 0.12
+    assert phases.least({"gate_dummy_gap_ns": [0.12, 0.3, 0.2]})["gate_dummy_gap_ns"] == 0.12
+    assert phases.least({"gate_dummy_gap_ns": [0.2, 0.3, 0.12]})["gate_dummy_gap_ns"] == 0.12
 
 
 def test_a_signal_that_never_switches_fails():
