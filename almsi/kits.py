@@ -124,14 +124,46 @@ def as_corner(corner):
     )
 
 
-def load_corners(path):
+def read_limits(path):
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise KitError(f"{path}: no such limits file") from None
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"{path}: {error}") from None
+
+
+def load_rows(path):
+    """Specification rows of a limits file by name, each with its figure and its min, max or both."""
+    rows = {}
+    for entry in read_limits(path).get("spec", []):
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise KitError(f"{path}: a [[spec]] row without a name")
+        name = entry["name"]
+        if not isinstance(entry.get("figure"), str):
+            raise KitError(f"{path}: row {name} has no figure")
+        bounds = [entry.get(key) for key in ("min", "max")]
+        if bounds == [None, None] or any(isinstance(bound, bool) or not isinstance(bound, (int, float, type(None))) for bound in bounds):
+            raise KitError(f"{path}: row {name} needs a numeric min or max")
+        if name in rows:
+            raise KitError(f"{path}: row {name} is given twice")
+        rows[name] = entry
+    if not rows:
+        raise KitError(f"{path}: no [[spec]] rows")
+    return rows
+
+
+def row_bound(path, name, side):
+    row = load_rows(path).get(name)
+    if row is None or row.get(side) is None:
+        raise KitError(f"{path}: no {side} bound on a row named {name}")
+    return float(row[side])
+
+
+def load_corners(path):
+    path = Path(path)
+    table = read_limits(path)
 
     entries = table.get("corner")
     if not isinstance(entries, list) or not entries:

@@ -56,9 +56,10 @@ def set_mismatch(sigma: float, count: int, yield_: float) -> float:
     count = _count(count, "pair count")
     yield_ = between_0_and_1("yield", yield_)
 
-    # Combinational Mismatch Reduction, eq. 60 prints sigma squared in front
-    # of the root. We use sigma itself, because only that reading gives the
-    # 0.95% of a single 10 um2 pair (A = 1%*um) at 99.73% quoted beside eq. 59.
+    # Eq. 60 of the Combinational Mismatch Reduction prints sigma squared in
+    # front of the root. Sigma itself is taken here, because only that reading
+    # gives the 0.95% of a single 10 um2 pair (A = 1%*um) at 99.73% quoted
+    # beside eq. 59.
     return sigma * math.sqrt(2.0) * float(erfinv(_best_of_n_quantile(count, yield_)))
 
 

@@ -14,6 +14,8 @@ WHITE_BAND = (10e3, 20e3)       # flat part of the loop, where v(gate) = i/gm
 TOTAL = re.compile(r"onoise_total$")
 DEVICE = re.compile(r"onoise_total\.m\.(x[a-z0-9_]+)\.msky130_fd_pr__[np]fet_01v8(\.1overf)?$")
 SUBCIRCUIT_PART = re.compile(r"onoise_total\.m\.x[a-z0-9_]+\.msky130_fd_pr__[np]fet_01v8\.\w+$")
+RESISTOR = re.compile(r"r[a-z0-9_]*|r\.(x[a-z0-9_]+)(?:\.[a-z0-9_]+)+")
+RESISTOR_PARTS = ("_1overf", "_thermal")
 CHANNEL = re.compile(r"onoise_total\.m\.(x[a-z0-9_]+)\.msky130_fd_pr__[np]fet_01v8\.id$")
 
 
@@ -32,6 +34,27 @@ print all
 def group_of(instance):
     """Device group of an instance: its name without the unit number of a repeated device."""
     return re.sub(r"_\d+$", "", instance)
+
+
+def contribution(name):
+    """Device group, and whether the part is 1/f, of one printed noise contribution; None for a sub-part that a total already holds."""
+    match = DEVICE.match(name)
+    if match:
+        return group_of(match[1]), bool(match[2])
+    if SUBCIRCUIT_PART.match(name):
+        return None
+
+    # A resistor of our own prints as onoise_total_rNAME, one inside a kit subcircuit as onoise_total_r.xINSTANCE.x0.PART.
+    element, part = name.removeprefix("onoise_total_"), ""
+    for suffix in RESISTOR_PARTS:
+        if element.endswith(suffix):
+            element, part = element.removesuffix(suffix), suffix
+    match = RESISTOR.fullmatch(element) if name.startswith("onoise_total_") else None
+    if match is None:
+        raise SimulationError(f"unread noise contribution {name}")
+    if part == "_thermal":
+        return None
+    return group_of(match[1] or element), part == "_1overf"
 
 
 def thermal(raw, groups):
@@ -77,13 +100,13 @@ def shares(raw):
     groups = collections.Counter()
     flicker = collections.Counter()
     for name, value in raw.items():
-        match = DEVICE.match(name)
-        if match is None:
-            if name.startswith("onoise_total.") and not SUBCIRCUIT_PART.match(name):
-                raise SimulationError(f"unread noise contribution {name}")
+        if not name.startswith("onoise_total") or name == "onoise_total":
             continue
-        group = group_of(match[1])
-        (flicker if match[2] else groups)[group] += value ** 2
+        found = contribution(name)
+        if found is None:
+            continue
+        group, is_flicker = found
+        (flicker if is_flicker else groups)[group] += value ** 2
     if not groups:
         raise SimulationError("ngspice listed no device contributions")
     return total, groups, flicker

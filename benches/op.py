@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from almsi.kits import corner_header, load_corners
+from almsi.kits import corner_header, load_corners, row_bound
 from almsi.ngspice import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,7 +42,7 @@ LINES = [
     ("cd", "Cd, x node capacitance", "pF", None, None),
     ("gx", "gx, gate switch conductance", "mA/V", None, None),
     ("gm", "gm of M1 seen at x", "mA/V", None, None),
-    ("idd", "supply current, reference included", "uA", None, 400.0),
+    ("idd", "supply current, reference included", "uA", None, row_bound(LIMITS, "idd", "max")),
 ]
 
 DEVICES = {
@@ -245,26 +245,33 @@ def run_all(work, netlist=NETLIST, limits=LIMITS, workers=None):
 
 # JUDGEMENT
 
-def worst(results, name):
-    """The worst value of one line over every corner and input, and where it lies."""
-    _, text, unit, low, high = next(line for line in LINES if line[0] == name)
-    values = [(result[name], corner, iin) for corner, iin, result in results]
+def margin(value, low, high):
+    """Distance inside the nearer bound, negative past it; a value that is not a number is the worst of all."""
+    if not math.isfinite(value):
+        return -math.inf
+    distances = []
     if low is not None:
-        return min(values)
+        distances.append(value - low)
     if high is not None:
-        return max(values)
-    return None
+        distances.append(high - value)
+    return min(distances)
+
+
+def worst(results, name):
+    """The value of one line nearest to or furthest past its bounds over every corner and input, and where it lies."""
+    _, text, unit, low, high = next(line for line in LINES if line[0] == name)
+    if low is None and high is None:
+        return None
+    corner, iin, result = min(results, key=lambda point: margin(point[2][name], low, high))
+    return result[name], corner, iin
 
 
 def failing(results):
-    """Lines whose worst value breaks its bound, with that value."""
+    """Lines whose worst value breaks a bound, with that value."""
     found = {}
     for name, text, unit, low, high in LINES:
         picked = worst(results, name)
-        if picked is None:
-            continue
-        value = picked[0]
-        if (low is not None and not value >= low) or (high is not None and not value <= high):
+        if picked is not None and margin(picked[0], low, high) < 0:
             found[name] = picked
     return found
 
@@ -281,6 +288,8 @@ def pending_rows(path=PENDING):
 # REPORT
 
 def bound_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
     if low is not None:
         return f">= {low:g}"
     if high is not None:
@@ -340,7 +349,7 @@ def main(argv=None):
     bad = failing(results)
     for name, (value, corner, iin) in bad.items():
         print(f"fails: {name} = {value:.3f} at {corner}, {iin:+d} uA", file=sys.stderr)
-    return 0
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -96,11 +96,19 @@ def least(found):
     return {name: min(values) for name, values in found.items()}
 
 
+def setting(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise SystemExit(f"phases: {name} is not set")
+    return value
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
-    if vdd is None:
-        raise SystemExit("phases: SIGNOFF_VDD is not set")
+    folder = Path(setting("SIGNOFF_DIR"))
+    try:
+        vdd = float(setting("SIGNOFF_VDD"))
+    except ValueError:
+        raise SystemExit(f"phases: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
     try:
         figures = least(gaps(read_waves(folder / "phases.txt"), vdd))
     except PhaseError as error:

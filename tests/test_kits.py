@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from almsi.kits import Corner, KitError, available_kits, corner_header, get_kit, load_corners
+from almsi.kits import Corner, KitError, available_kits, corner_header, get_kit, load_corners, load_rows, row_bound
 from almsi.ngspice import run_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -75,6 +75,38 @@ def test_load_corners_of_the_project_limits():
 def test_bad_limits_file_fails(case, message):
     with pytest.raises(KitError, match=message):
         load_corners(CASES / case)
+
+
+# SPECIFICATION ROWS
+
+def test_rows_and_bounds_of_the_project_limits():
+    rows = load_rows(ROOT / "signoff/si_cell.limits.toml")
+    assert rows["idd"]["figure"] == "supply.idd_ua"
+    assert row_bound(ROOT / "signoff/si_cell.limits.toml", "idd", "max") == 400
+    assert row_bound(ROOT / "signoff/si_cell.limits.toml", "snr", "min") == 56
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]]\nfigure = 'a.b'\nmax = 1\n", "without a name"),
+    ("[[spec]]\nname = 'gain'\nmax = 1\n", "gain has no figure"),
+    ("[[spec]]\nname = 'gain'\nfigure = 'a.b'\n", "gain needs a numeric min or max"),
+    ("[[spec]]\nname = 'gain'\nfigure = 'a.b'\nmin = 'ten'\n", "gain needs a numeric min or max"),
+    ("[[spec]]\nname = 'gain'\nfigure = 'a.b'\nmin = 1\n[[spec]]\nname = 'gain'\nfigure = 'a.c'\nmin = 2\n", "given twice"),
+    ("kind = 'analog'\n", r"no \[\[spec\]\] rows"),
+    ("[[spec]\nname = 'gain'\n", "rows.limits.toml"),
+])
+def test_bad_rows_fail(tmp_path, text, message):
+    path = tmp_path / "rows.limits.toml"
+    path.write_text(text)
+    with pytest.raises(KitError, match=message):
+        load_rows(path)
+
+
+def test_a_missing_bound_fails():
+    with pytest.raises(KitError, match="no max bound on a row named snr"):
+        row_bound(ROOT / "signoff/si_cell.limits.toml", "snr", "max")
+    with pytest.raises(KitError, match="no min bound on a row named nothing"):
+        row_bound(ROOT / "signoff/si_cell.limits.toml", "nothing", "min")
 
 
 @pytest.mark.parametrize("corner, message", [

@@ -113,8 +113,15 @@ def test_cell_sizing_without_a_gate_switch_width_names_it():
         render(ROOT / "templates/si_cell.sp.j2", values)
 
 
+def committed_text(path):
+    """The file as the last commit holds it, because `make test` rewrites the work tree's copy first."""
+    done = subprocess.run(["git", "show", f"HEAD:{path}"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, f"git could not show the committed {path}: {done.stderr.strip()}"
+    return done.stdout
+
+
 def test_committed_core_netlist_is_the_rendered_one():
     values = load_sizing(ROOT / "designs/si_cell_sky130/sizing.yaml").values
     rendered = render(ROOT / "templates/si_cell.sp.j2", values)
-    committed = (ROOT / "cells/si_cell.spice").read_text().split("\n", 1)[1]
+    committed = committed_text("cells/si_cell.spice").split("\n", 1)[1]
     assert committed.strip() == rendered.strip()

@@ -1,5 +1,7 @@
 import math
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -122,6 +124,11 @@ def test_worst_takes_the_greatest_for_an_upper_bound_in_both_orders():
 
 @pytest.mark.parametrize("name, passing, past", [
     ("m1_triode_margin", 0.001, -0.001),
+    ("j_headroom", 0.001, -0.001),
+    ("j_margin", 0.001, -0.001),
+    ("m2_margin", 0.001, -0.001),
+    ("a1_cascode_margin", 0.001, -0.001),
+    ("a1_swing_margin", 0.001, -0.001),
     ("ms_overdrive", 0.201, 0.199),
     ("k", 1.501, 1.499),
     ("k_loop", 1.001, 0.999),
@@ -135,6 +142,38 @@ def test_a_value_just_past_each_bound_fails(name, passing, past):
 
 def test_a_missing_figure_is_not_a_pass():
     assert "k" in op.failing([("tt", 0, point(k=float("nan")))])
+
+
+@pytest.mark.parametrize("name", ["k", "tau"])
+def test_a_missing_figure_is_the_worst_in_both_orders(name):
+    points = [("tt", 0, point(**{name: 2.0})), ("fs_hot", 50, point(**{name: float("nan")}))]
+    for order in (points, points[::-1]):
+        value, corner, iin = op.worst(order, name)
+        assert corner == "fs_hot" and value != value
+        assert name in op.failing(order)
+
+
+@pytest.fixture
+def band_line(monkeypatch):
+    """A line bounded on both sides, 1 to 2."""
+    monkeypatch.setattr(op, "LINES", op.LINES + [("band", "a line with both bounds", "V", 1.0, 2.0)])
+
+
+@pytest.mark.parametrize("values, expected", [
+    ((0.9, 2.05), 0.9),        # further past the low bound
+    ((0.95, 2.2), 2.2),        # further past the high bound
+    ((1.5, 1.9), 1.9),         # both inside, nearer the high bound
+    ((1.1, 1.6), 1.1),         # both inside, nearer the low bound
+])
+def test_a_line_with_both_bounds_takes_the_worse_side_in_both_orders(band_line, values, expected):
+    points = [("tt", 0, point(band=values[0])), ("ss_cold", 50, point(band=values[1]))]
+    assert op.worst(points, "band")[0] == expected
+    assert op.worst(points[::-1], "band")[0] == expected
+
+
+@pytest.mark.parametrize("value, fails", [(0.999, True), (1.001, False), (1.999, False), (2.001, True)])
+def test_a_line_with_both_bounds_fails_just_past_either(band_line, value, fails):
+    assert ("band" in op.failing([("tt", 0, point(band=value))])) == fails
 
 
 def test_a_level_has_no_bound():
@@ -204,3 +243,24 @@ def test_supply_current_against_the_sum_of_branches(results):
     for corner, iin, result in results:
         branches = 100 - iin + 7 * op.IBIAS_UA
         assert result["idd"] == pytest.approx(branches, rel=0.1), (corner, iin)
+
+
+# COMMAND
+
+@pytest.mark.parametrize("tau, status", [(7.9, 0), (8.1, 1)])
+def test_command_exit_status_follows_the_budget(monkeypatch, capsys, tau, status):
+    monkeypatch.setattr(op, "run_all", lambda work: [("tt", 0, point(tau=tau, k=2.0))])
+    assert op.main(["--work", "unused"]) == status
+    assert ("fails: tau" in capsys.readouterr().err) == bool(status)
+
+
+def test_command_exits_non_zero_when_a_line_fails():
+    """The command as make runs it, with the run replaced by one failing point."""
+    code = (
+        "import sys; from benches import op; "
+        "op.run_all = lambda work: [('tt', 0, {name: 1.0 for name, *_ in op.LINES} | {'k': 1.2})]; "
+        "sys.exit(op.main([]))"
+    )
+    done = subprocess.run([sys.executable, "-c", code], cwd=op.ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "fails: k = 1.200 at tt" in done.stderr

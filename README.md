@@ -1,6 +1,8 @@
 # almsi
 
-almsi sizes current-mode sampled circuits, such as switched-current (SI) memory cells, by running batch ngspice at every corner of a locked specification. Netlists are rendered from Jinja2 SPICE templates and a YAML sizing file, and each simulation runs as its own `ngspice -b` process with one thread. The tool is proven on `si_cell`, a PMOS SI memory cell on SKY130 at 1.8 V that is laid out in full with our own generator and signed off with `signoff`.
+almsi is a sizing tool for current-mode sampled circuits, such as switched-current (SI) memory cells, built on batch ngspice runs at the corners of a locked specification. Netlists are rendered from Jinja2 SPICE templates and a YAML sizing file, and each simulation runs as its own `ngspice -b` process with one thread. The sizer itself (spec file, optimizers, worst-corner selection, Pareto table and Monte Carlo report) is not built yet, and each missing part stands in `signoff/pending`. What exists is rendering, the kit and corner handling, the analytic and yield layers, and the operating-point, noise, phases and supply benches.
+
+The tool is proven on `si_cell`, a PMOS SI memory cell on SKY130 at 1.8 V that is laid out in full with our own generator. It is not signed off yet: `signoff run` passes DRC, LVS and extraction of both cells and the idd, area and gap rows, and ends with SIGNOFF OPEN because the error, settle, THD and SNR rows have no bench yet (CI of commit 8e01600).
 
 ## The cell
 
@@ -27,7 +29,7 @@ make main
 make test
 ```
 
-`make main` installs the package, renders the netlists, builds the layout and prints the operating-point table of the cell at the five locked corners. `make test` installs the package, builds every netlist and layout from source and runs pytest.
+`make main` installs the package, renders the netlists, builds the layout and prints the operating-point table of the cell at the five locked corners; it fails when a budget line of that table fails. Until the sizer exists, this table is the main job, and the sizing file records how each value was chosen against it. `make test` installs the package, builds every netlist and layout from source and runs pytest. CI (`.ci/run`) runs `make test`, fails when the build changes a committed file, and then runs `signoff run signoff/si_cell.toml`.
 
 Each generated netlist names the command that made it in its first line. Rendering fails before any simulation when the sizing file lacks a variable of the template, and every value in a sizing file can carry a `why` that records how it was chosen.
 
@@ -51,12 +53,10 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|
 | `almsi/` | the sizing tool |
 | `templates/` | Jinja2 SPICE topology templates |
-| `specs/` | YAML spec files |
 | `designs/` | committed sizing results, each with the command and seed that made it |
 | `cells/` | LVS schematics, rendered from a template and a sizing |
 | `layout/` | layout generators |
 | `benches/` | ngspice testbenches and their post-processing scripts |
 | `signoff/` | sign-off configurations, the copy of the locked limits, `pending` |
-| `xschem/`, `lef/`, `veriloga/` | views |
-| `doc/` | datasheet, design review, characterisation notes |
-| `tests/` | pytest, with inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and the planted faults in `tests/faults/` |
+| `doc/` | design review and the operating-point table |
+| `tests/` | pytest, with inputs written here in `tests/cases/` and the planted faults in `tests/faults/` |
