@@ -4,12 +4,15 @@ SIZING := designs/si_cell_sky130/sizing.yaml
 TEMPLATE := templates/si_cell.sp.j2
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main setup netlists layout op test signoff clean
+.PHONY: main setup size netlists layout op test signoff clean
 
-main: setup netlists layout op
+main: setup size netlists layout op
 
 setup:
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+size:
+	$(PYTHON) -m almsi.cli size specs/si_core_sky130.yaml --seed 1
 
 netlists:
 	$(PYTHON) -m almsi.netlist $(SIZING) $(TEMPLATE) cells/si_cell.spice

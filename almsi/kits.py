@@ -124,14 +124,44 @@ def as_corner(corner):
     )
 
 
-def read_limits(path):
+def project_file(configuration, name):
+    """A path of a signoff configuration, which is relative to the project's root: the nearest folder above
+    the configuration that holds it."""
+    for folder in Path(configuration).resolve().parents:
+        if (folder / name).is_file():
+            return folder / name
+    raise KitError(f"{configuration}: includes {name}, which is in no folder above it")
+
+
+def read_limits(path, seen=()):
+    """A limits file or a signoff configuration, the [[corner]] and [[spec]] tables of the files it includes first."""
     path = Path(path)
     try:
-        return tomllib.loads(path.read_text())
+        table = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise KitError(f"{path}: no such limits file") from None
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"{path}: {error}") from None
+
+    includes = table.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
+        raise KitError(f"{path}: include must be a path or a list of paths")
+    merged = {"corner": [], "spec": []}
+    for name in includes:
+        included = project_file(path, name)
+        if included in seen or included == path.resolve():
+            raise KitError(f"{path}: {name} is included in a loop")
+        inner = read_limits(included, (*seen, path.resolve()))
+        for key in merged:
+            merged[key] += inner[key]
+    for key in merged:
+        own = table.get(key, [])
+        if not isinstance(own, list):
+            raise KitError(f"{path}: {key} must be a list of [[{key}]] tables")
+        merged[key] += own
+    return table | merged
 
 
 def load_rows(path):

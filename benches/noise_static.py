@@ -1,8 +1,8 @@
 import argparse
 import collections
+import math
 import re
 import sys
-from pathlib import Path
 
 from almsi.kits import load_corners
 from almsi.ngspice import SimulationError, run_deck
@@ -11,7 +11,6 @@ from benches import op
 BAND = "dec 20 1k 1G"
 WIDE_BAND = "dec 20 1k 10G"     # past the second pole of the sample loop
 WHITE_BAND = (10e3, 20e3)       # flat part of the loop, where v(gate) = i/gm
-TOTAL = re.compile(r"onoise_total$")
 DEVICE = re.compile(r"onoise_total\.m\.(x[a-z0-9_]+)\.msky130_fd_pr__[np]fet_01v8(\.1overf)?$")
 SUBCIRCUIT_PART = re.compile(r"onoise_total\.m\.x[a-z0-9_]+\.msky130_fd_pr__[np]fet_01v8\.\w+$")
 RESISTOR = re.compile(r"r[a-z0-9_]*|r\.(x[a-z0-9_]+)(?:\.[a-z0-9_]+)+")
@@ -19,8 +18,8 @@ RESISTOR_PARTS = ("_1overf", "_thermal")
 CHANNEL = re.compile(r"onoise_total\.m\.(x[a-z0-9_]+)\.msky130_fd_pr__[np]fet_01v8\.id$")
 
 
-def deck(corner, iin_ua=0, band=BAND):
-    text = op.deck(corner, iin_ua)
+def deck(corner, iin_ua=0, band=BAND, netlist=op.NETLIST):
+    text = op.deck(corner, iin_ua, netlist)
     control = text.index(".control")
     return text[:control] + f""".control
 noise v(gate) iin {band} 1
@@ -112,6 +111,16 @@ def shares(raw):
     return total, groups, flicker
 
 
+def measure(corner, netlist, folder, kit, timeout_s):
+    """Gate noise in the sample state at iin = 0, and the sampled noise current it gives through gm."""
+    if kit != op.KIT:
+        raise SimulationError(f"the static noise bench is drawn for {op.KIT}, not {kit}")
+    total, _, _ = shares(run_deck(deck(corner, netlist=netlist), folder, "noise", timeout_s, kit=kit))
+    point = op.run_point(corner, 0, folder, netlist, timeout_s)
+    gate_v = math.sqrt(total)
+    return [{"gate_uv": gate_v * 1e6, "sampled_na": gate_v * point["gm"] * 1e-3 * 1e9, "gm": point["gm"]}]
+
+
 def report(corner_name, total, groups, flicker):
     lines = [f"{corner_name}: gate noise {total ** 0.5 * 1e6:.1f} uV rms over {BAND}, "
              f"sum of devices {sum(groups.values()) ** 0.5 * 1e6:.1f} uV rms",
@@ -126,10 +135,10 @@ def main(argv=None):
     parser.add_argument("corners", nargs="*", default=["tt"])
     parser.add_argument("--work", default="build/noise_static")
     args = parser.parse_args(argv)
-    known = {corner.name: corner for corner in load_corners(op.LIMITS)}
+    known = {corner.name: corner for corner in load_corners(op.CONFIGURATION)}
     for name in args.corners:
         if name not in known:
-            raise SystemExit(f"unknown corner {name}; the limits file has {' '.join(known)}")
+            raise SystemExit(f"unknown corner {name}; the signoff configuration has {' '.join(known)}")
         raw = run_deck(deck(known[name]), op.ROOT / args.work, name, op.TIMEOUT_S, kit=op.KIT)
         print(report(name, *shares(raw)))
     return 0

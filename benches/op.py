@@ -8,11 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
+from almsi import corners
 from almsi.kits import corner_header, load_corners, row_bound
 from almsi.ngspice import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "si_cell.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "si_cell.toml"     # the locked corners and our own
 NETLIST = ROOT / "cells" / "si_cell.spice"
 PENDING = ROOT / "signoff" / "pending"
 KIT = "sky130A"
@@ -154,6 +156,13 @@ def loop_response(frequency, response):
     if len(frequency) < 3:
         raise SimulationError("loop response has too few points")
     phase = np.unwrap(np.angle(response / response[0]))
+
+    # A low-pass loop only loses phase. A rise past +90 degrees means right-half-plane poles, or a resonance
+    # so sharp that the phase turned by more than 180 degrees between two points of the grid.
+    risen = np.nonzero(phase > math.pi / 2)[0]
+    if len(risen):
+        raise SimulationError(f"the loop response phase rises past +90 degrees near {frequency[risen[0]]:.3g} Hz, "
+                              "so the sample loop is unstable or too lightly damped for the frequency grid")
     below = np.nonzero(phase < -math.pi / 2)[0]
     if len(below) == 0 or below[0] == 0:
         raise SimulationError("the loop response never turns by 90 degrees")
@@ -227,15 +236,22 @@ def figures(raw, folder):
     }
 
 
-def run_point(corner, iin_ua, work, netlist=NETLIST):
+def run_point(corner, iin_ua, work, netlist=NETLIST, timeout_s=TIMEOUT_S):
     name = f"{corner.name}_{'m' if iin_ua < 0 else 'p'}{abs(iin_ua)}"
-    raw = run_deck(deck(corner, iin_ua, netlist), work, name, TIMEOUT_S, kit=KIT)
+    raw = run_deck(deck(corner, iin_ua, netlist), work, name, timeout_s, kit=KIT)
     return figures(raw, Path(work) / name)
 
 
-def run_all(work, netlist=NETLIST, limits=LIMITS, workers=None):
-    corners = load_corners(limits)
-    points = [(corner, iin) for corner in corners for iin in INPUTS_UA]
+def measure(corner, netlist, folder, kit, timeout_s):
+    """The budget lines at every input, as almsi's evaluation asks a bench for them."""
+    if kit != KIT:
+        raise SimulationError(f"the operating-point bench is drawn for {KIT}, not {kit}")
+    return [run_point(corner, iin, folder, netlist, timeout_s) for iin in INPUTS_UA]
+
+
+def run_all(work, netlist=NETLIST, configuration=CONFIGURATION, workers=None):
+    every_corner = load_corners(configuration)
+    points = [(corner, iin) for corner in every_corner for iin in INPUTS_UA]
     workers = workers or len(os.sched_getaffinity(0))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_point, corner, iin, work, netlist) for corner, iin in points]
@@ -245,25 +261,12 @@ def run_all(work, netlist=NETLIST, limits=LIMITS, workers=None):
 
 # JUDGEMENT
 
-def margin(value, low, high):
-    """Distance inside the nearer bound, negative past it; a value that is not a number is the worst of all."""
-    if not math.isfinite(value):
-        return -math.inf
-    distances = []
-    if low is not None:
-        distances.append(value - low)
-    if high is not None:
-        distances.append(high - value)
-    return min(distances)
-
-
 def worst(results, name):
     """The value of one line nearest to or furthest past its bounds over every corner and input, and where it lies."""
     _, text, unit, low, high = next(line for line in LINES if line[0] == name)
     if low is None and high is None:
         return None
-    corner, iin, result = min(results, key=lambda point: margin(point[2][name], low, high))
-    return result[name], corner, iin
+    return corners.worst([(result[name], corner, iin) for corner, iin, result in results], low, high)
 
 
 def failing(results):
@@ -271,7 +274,7 @@ def failing(results):
     found = {}
     for name, text, unit, low, high in LINES:
         picked = worst(results, name)
-        if picked is not None and margin(picked[0], low, high) < 0:
+        if picked is not None and corners.margin(picked[0], low, high) < 0:
             found[name] = picked
     return found
 
@@ -303,7 +306,7 @@ def table(results, command, commit):
         "# si_core operating point",
         "",
         f"Made by `{command}` at commit {commit}, on the core `si_core` of the schematic `cells/si_cell.spice` with the switches held in",
-        f"the sample state, ibias = {IBIAS_UA} uA and iout held at {IOUT_V} V. Corners come from the locked limits file.",
+        f"the sample state, ibias = {IBIAS_UA} uA and iout held at {IOUT_V} V. Corners come from the signoff configuration: the locked ones and sf_cold.",
         "",
         "## Budget lines",
         "",

@@ -414,7 +414,7 @@ def test_voltages_take_either_sign(name, argument, value):
 
 # These modules may seed a search from the design equations. Every other module of almsi and every
 # bench can end in a reported figure, which must come from a fresh simulation.
-SEEDING_MODULES = {"analytic.py", "optimize.py", "cli.py", "spec.py"}
+SEEDING_MODULES = {"analytic.py", "optimize.py", "cli.py", "spec.py", "start.py"}
 IMPORT_CALLS = {"import_module", "__import__"}
 
 

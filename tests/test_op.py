@@ -1,5 +1,4 @@
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -29,12 +28,12 @@ def size(words, key):
     return float(next(word for word in words if word.startswith(key + "=")).split("=")[1])
 
 
-# THE CELL AT FIVE CORNERS
+# THE CELL AT SIX CORNERS
 
 def test_every_corner_and_input_is_run(results):
-    corners = [corner.name for corner in load_corners(op.LIMITS)]
+    corners = [corner.name for corner in load_corners(op.CONFIGURATION)]
     assert [(corner, iin) for corner, iin, _ in results] == [(corner, iin) for corner in corners for iin in op.INPUTS_UA]
-    assert corners == ["tt", "ss_hot", "ss_cold", "fs_hot", "ff_cold"]
+    assert corners == ["tt", "ss_hot", "ss_cold", "fs_hot", "ff_cold", "sf_cold"]
 
 
 def test_failing_lines_are_exactly_the_listed_misses(results):
@@ -75,6 +74,14 @@ def test_loop_response_returns_k_and_tau_of_a_two_pole_loop(k):
     found_k, found_tau = op.loop_response(frequency, response)
     assert found_k == pytest.approx(k, rel=0.02)
     assert found_tau == pytest.approx(5e-9, rel=0.02, abs=0)
+
+
+def test_an_unstable_loop_fails():
+    """Right-half-plane poles: 1/(1 - s tau_d + s^2 tau_d tau_p)."""
+    frequency = np.logspace(3, 11, 600)
+    s = 2j * math.pi * frequency
+    with pytest.raises(SimulationError, match="unstable"):
+        op.loop_response(frequency, 1 / (1 - s * 5e-9 + s * s * 5e-9 * 1e-9))
 
 
 def test_loop_response_that_never_turns_fails():
@@ -238,11 +245,22 @@ def test_a_garbled_ac_file_fails(tmp_path):
         op.read_complex(tmp_path / "loop.txt", 1)
 
 
+IDD_SUM_ROW = "almsi:measure:idd_sum"
+
+
 def test_supply_current_against_the_sum_of_branches(results):
-    """J less the input through M1, plus seven 10 uA branches: ibias, three bias diodes, the replica, A1's two sources."""
+    """J less the input through M1, plus seven 10 uA branches: ibias, three bias diodes, the replica, A1's two sources.
+
+    A listed miss while a point lies more than 10 % from the sum; Kirchhoff's sum at vdd is compared
+    with the bench where it lies furthest, in tests/test_op_second.py.
+    """
+    apart = []
     for corner, iin, result in results:
         branches = 100 - iin + 7 * op.IBIAS_UA
-        assert result["idd"] == pytest.approx(branches, rel=0.1), (corner, iin)
+        if result["idd"] != pytest.approx(branches, rel=0.1):
+            apart.append((corner, iin, result["idd"], branches))
+    listed = any(line.split()[:1] == [IDD_SUM_ROW] for line in op.PENDING.read_text().splitlines())
+    assert listed == bool(apart), apart
 
 
 # COMMAND

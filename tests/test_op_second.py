@@ -27,6 +27,9 @@ SETTLED = 1e-3                  # last 20 ns of a segment, share of the step
 
 K_LOOP_ROW = "almsi:measure:k_loop"
 
+SUPPLY_CORNER = "sf_cold"       # where the supply current lies furthest from the sum of nominal branches
+SUPPLY_TOLERANCE = 0.01         # gate and bulk leakage only
+
 NODES = ("vdd", "vss", "drain", "gate", "x", "jd", "fa", "fb", "a1out", "a1m", "vsdref")
 
 # (kind, drain, gate, source); None matches any gate
@@ -233,6 +236,32 @@ def test_k_loop_against_the_step_response_at_ff_cold_and_the_low_input(tmp_path)
     steps = [edge_damping(time, gate, EDGE_S), edge_damping(time, gate, EDGE_S + SEGMENT_S)]
     apart = any(k_loop != pytest.approx(k, rel=K_TOLERANCE) for k in steps)
     assert listed(K_LOOP_ROW) == apart, f"k_loop {k_loop:.3f} against {steps[0]:.3f} and {steps[1]:.3f} from the steps"
+
+
+# SUPPLY CURRENT
+
+def out_of_vdd(corner, work):
+    """The supply current and, separately, ibias plus the drain current of every transistor whose source is vdd."""
+    _, body = op.flat_core(op.NETLIST)
+    sources = [device for device in transistors(body) if device["source"] == "vdd"]
+    lines = ["op", "let idd = -i(vsupply)", "print idd"]
+    for device in sources:
+        lines += [f"let id_{device['name']} = @m.{device['name']}.m{device['model']}[id]", f"print id_{device['name']}"]
+    expect = ["idd"] + [f"id_{device['name']}" for device in sources]
+    raw = run_deck(bench(corner, f"iin 0 iin dc {INPUT_UA}u", "\n".join(lines)), work, "second_supply", op.TIMEOUT_S,
+                   kit=op.KIT, expect=expect)
+    branches = op.IBIAS_UA * 1e-6 + sum(abs(raw[f"id_{device['name']}"]) for device in sources)
+    return raw["idd"], branches, len(sources)
+
+
+def test_supply_current_against_the_device_currents_out_of_vdd(tmp_path):
+    """idd of the bench against Kirchhoff's sum at vdd where the sum of nominal branches misses by 10 %."""
+    corner = next(corner for corner in load_corners(op.CONFIGURATION) if corner.name == SUPPLY_CORNER)
+    idd, branches, count = out_of_vdd(corner, tmp_path)
+    assert count == 13        # seven M1 units, the replica's first unit, A1's two sources, two bias diodes and the vcn source
+    bench_ua = op.run_point(corner, INPUT_UA, tmp_path)["idd"]
+    assert bench_ua == pytest.approx(idd * 1e6, rel=1e-6)
+    assert bench_ua == pytest.approx(branches * 1e6, rel=SUPPLY_TOLERANCE)
 
 
 # POWER OF THE CHECKS

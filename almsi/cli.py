@@ -1,0 +1,76 @@
+import argparse
+import dataclasses
+import os
+import sys
+from pathlib import Path
+
+from .evaluate import RunAborted
+from .netlist import shown_path
+from .optimize import OPTIMIZERS
+from .spec import SpecError, load_spec
+
+
+def size_command(arguments):
+    try:
+        spec = load_spec(arguments.spec)
+    except SpecError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    if arguments.seed is not None:
+        spec = dataclasses.replace(spec, seed=arguments.seed)
+    output = spec.name
+    if arguments.optimizer is not None and arguments.optimizer != spec.optimizer:
+        if arguments.optimizer not in OPTIMIZERS:
+            print(f"error: unknown optimizer {arguments.optimizer!r} (offered: {', '.join(OPTIMIZERS)})", file=sys.stderr)
+            return 2
+        spec = dataclasses.replace(spec, optimizer=arguments.optimizer)
+        output = f"{spec.name}-{spec.optimizer}"
+    jobs = arguments.jobs or len(os.sched_getaffinity(0))
+    if jobs < 1:
+        print("error: --jobs must be at least 1", file=sys.stderr)
+        return 2
+
+    # The command in the outputs leaves out what cannot change a figure, such as --jobs.
+    command = f"almsi size {shown_path(arguments.spec)} --seed {spec.seed}"
+    if output != spec.name:
+        command += f" --optimizer {spec.optimizer}"
+    if arguments.storage:
+        command += f" --storage {arguments.storage} --worker {arguments.worker}"
+    from .size import size
+
+    try:
+        number, chosen, told, cache = size(spec, command, jobs, Path(arguments.work), Path(arguments.designs),
+                                           arguments.storage, arguments.worker, output)
+    except RunAborted as error:
+        print(f"error: run stopped: {error}", file=sys.stderr)
+        return 1
+    failed = sum(1 for _, measured in told if measured.failure is not None)
+    feasible = sum(1 for _, measured in told if measured.failure is None and measured.feasible(spec))
+    print(f"{len(told)} candidates: {feasible} feasible, {failed} failed; trial {number} chosen"
+          f"{'' if chosen.feasible(spec) else ' (not feasible)'}; outputs in {Path(arguments.designs) / output}")
+    print(f"{cache.runs} simulations run and {cache.hits} taken from the cache, besides those of the chosen point and the front")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="almsi", description="Size current-mode sampled circuits with batch ngspice.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sizing = commands.add_parser("size", help="size a circuit from its spec file")
+    sizing.add_argument("spec", help="YAML spec file")
+    sizing.add_argument("--seed", type=int, help="run seed (default: the spec's)")
+    sizing.add_argument("--optimizer", help=f"one of {', '.join(OPTIMIZERS)} (default: the spec's); "
+                        "the outputs go to NAME-OPTIMIZER when it is not the spec's")
+    sizing.add_argument("--jobs", type=int, help="simulations at once (default: the cores this command may use)")
+    sizing.add_argument("--work", default="build/almsi", help="run folders and the study")
+    sizing.add_argument("--designs", default="designs", help="where the outputs go, one folder per spec name")
+    sizing.add_argument("--storage", help="an Optuna RDB URL shared by several workers (not byte-reproducible)")
+    sizing.add_argument("--worker", type=int, default=0, help="this worker's index in a shared study")
+    sizing.set_defaults(run=size_command)
+
+    arguments = parser.parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

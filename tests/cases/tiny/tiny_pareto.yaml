@@ -1,0 +1,18 @@
+# Supply current against output level: a wider load resistor lowers both, so the two objectives trade.
+name: tiny_pareto
+template: tiny.sp.j2
+kit: sky130A
+configuration: tiny.toml
+fixed: tiny_fixed.yaml
+benches:
+  - {name: tiny_op, deck: tiny_op.sp}
+variables:
+  w: {low: 1, high: 10, kind: linear, step: 0.5}
+  r: {low: 2000, high: 20000, kind: integer, step: 1000}
+targets:
+  - {figure: tiny_op.idd, max: 300, row: idd}
+objectives: [tiny_op.idd, tiny_op.vout]
+start: {python: "tiny_start:points", count: 2}
+seed: 3
+evaluations: 12
+batch: 4

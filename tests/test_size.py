@@ -1,0 +1,206 @@
+import csv
+import re
+import subprocess
+from pathlib import Path
+
+import optuna
+import pytest
+
+from almsi import cli
+from almsi.netlist import load_sizing, render
+from almsi.size import size
+from almsi.spec import load_spec
+
+CASES = Path(__file__).parent / "cases"
+TINY = CASES / "tiny"
+OUTPUTS = ("corners.md", "corners.csv", "sizing.yaml")
+
+
+def run(tmp_path, spec_path, seed=None, jobs=2, folder="run", optimizer=None):
+    work, designs = tmp_path / folder / "work", tmp_path / folder / "designs"
+    arguments = ["size", str(spec_path), "--work", str(work), "--designs", str(designs), "--jobs", str(jobs)]
+    if seed is not None:
+        arguments += ["--seed", str(seed)]
+    spec = load_spec(spec_path)
+    output = spec.name
+    if optimizer is not None:
+        arguments += ["--optimizer", optimizer]
+        output = spec.name if optimizer == spec.optimizer else f"{spec.name}-{optimizer}"
+    assert cli.main(arguments) == 0
+    run_folder = work / spec.name / (optimizer or spec.optimizer) / f"seed_{seed if seed is not None else spec.seed}"
+    return run_folder, designs / output
+
+
+def read(folder, name):
+    return (folder / name).read_bytes()
+
+
+def table(designs):
+    with open(designs / "corners.csv", newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+@pytest.fixture(scope="module")
+def tiny_runs(tmp_path_factory):
+    root = tmp_path_factory.mktemp("tiny")
+    return {
+        "first": run(root, TINY / "tiny.yaml", jobs=2, folder="first"),
+        "again": run(root, TINY / "tiny.yaml", jobs=1, folder="again"),
+        "other": run(root, TINY / "tiny.yaml", seed=4, jobs=2, folder="other"),
+    }
+
+
+# DETERMINISM
+
+def test_the_same_seed_gives_byte_identical_tables(tiny_runs):
+    (work, designs), (work_again, designs_again) = tiny_runs["first"], tiny_runs["again"]
+    for name in (*OUTPUTS, "tiny.spice"):
+        assert read(designs, name) == read(designs_again, name), name
+    assert read(work, "trials.csv") == read(work_again, "trials.csv")
+
+
+def test_another_seed_gives_another_trial_sequence(tiny_runs):
+    (work, _), (work_other, _) = tiny_runs["first"], tiny_runs["other"]
+    assert read(work, "trials.csv") != read(work_other, "trials.csv")
+
+
+def test_past_the_random_start_the_sampler_is_tpe(tiny_runs):
+    work, _ = tiny_runs["first"]
+    study = optuna.load_study(study_name="tiny-optuna-tpe-seed3", storage=f"sqlite:///{work / 'study.db'}")
+    assert len(study.trials) == 12
+    assert isinstance(study.sampler, optuna.samplers.TPESampler)
+    assert all(trial.state == optuna.trial.TrialState.COMPLETE for trial in study.trials)
+
+
+# TABLES
+
+def test_the_worst_column_is_the_worst_corner(tiny_runs):
+    """The table's worst column against the corner columns: the least for the min target, the greatest for the objective."""
+    _, designs = tiny_runs["first"]
+    rows = {row["figure"]: row for row in table(designs)}
+    corners = ["tt", "ss_hot", "ff_cold"]
+    vout = [(float(rows["tiny_op.vout"][name]), name) for name in corners]
+    idd = [(float(rows["tiny_op.idd"][name]), name) for name in corners]
+    assert (float(rows["tiny_op.vout"]["worst"]), rows["tiny_op.vout"]["where"]) == min(vout)
+    assert (float(rows["tiny_op.idd"]["worst"]), rows["tiny_op.idd"]["where"]) == max(idd)
+    assert rows["tiny_op.vout"]["met"] == ("yes" if min(vout)[0] >= 1.06 else "no")
+
+
+def test_the_chosen_point_was_simulated_again_and_matches_its_trial(tiny_runs):
+    work, designs = tiny_runs["first"]
+    sizing = load_sizing(designs / "sizing.yaml")
+    number = int(sizing.reasons["w"].split()[1])
+    trials = {int(row["trial"]): row for row in csv.DictReader(open(work / "trials.csv"))}
+    chosen = trials[number]
+    assert chosen["feasible"] == "yes"
+    assert (work / "chosen" / "tiny_op" / "ff_cold" / "ff_cold.log").is_file()
+    assert float(chosen["tiny_op.idd"]) == pytest.approx(float(table(designs)[1]["worst"]), rel=1e-3)
+
+    feasible = [row for row in trials.values() if row["feasible"] == "yes"]
+    assert float(chosen["tiny_op.idd"]) == min(float(row["tiny_op.idd"]) for row in feasible)
+
+
+def test_the_sizing_file_renders_the_written_netlist(tiny_runs):
+    _, designs = tiny_runs["first"]
+    sizing = load_sizing(designs / "sizing.yaml")
+    assert sizing.reasons["l"] == "one length for every candidate"
+    assert sizing.reasons["r"].endswith("of almsi size tests/cases/tiny/tiny.yaml --seed 3") or "tiny.yaml --seed 3" in sizing.reasons["r"]
+    written = (designs / "tiny.spice").read_text().split("\n", 1)[1]
+    assert written == render(TINY / "tiny.sp.j2", sizing.values)
+
+
+def test_infeasible_candidates_are_told_as_such(tiny_runs):
+    work, _ = tiny_runs["first"]
+    states = [row["feasible"] for row in csv.DictReader(open(work / "trials.csv"))]
+    assert "no" in states and "yes" in states
+
+
+# FAILURES
+
+def test_an_ngspice_abort_fails_its_candidate_and_names_its_log(tmp_path, monkeypatch, capsys):
+    monkeypatch.syspath_prepend(str(TINY))
+    spec = load_spec(TINY / "tiny_python.yaml")
+    spec = spec.__class__(**{**spec.__dict__, "evaluations": 4})
+    number, chosen, told, _ = size(spec, "almsi size tiny_python.yaml", 2, tmp_path / "work", tmp_path / "designs")
+    failed = {number: measured.failure for number, measured in told if measured.failure}
+    assert list(failed) == [2]
+    assert "unknown subckt" in failed[2] or "nosuchcell" in failed[2]
+    assert "log " in failed[2] and "trial_0002" in failed[2]
+    assert "trial_0002 failed" in capsys.readouterr().err
+    rows = list(csv.DictReader(open(tmp_path / "work" / "tiny_python" / "optuna-tpe" / "seed_3" / "trials.csv")))
+    assert rows[2]["feasible"] == "failed" and rows[2]["tiny_op.idd"] == ""
+
+
+def test_a_time_out_stops_the_run_and_keeps_what_finished(tmp_path, monkeypatch, capsys):
+    monkeypatch.syspath_prepend(str(TINY))
+    work = tmp_path / "work"
+    arguments = ["size", str(TINY / "tiny_python.yaml"), "--work", str(work), "--designs", str(tmp_path / "designs"), "--jobs", "2"]
+    assert cli.main(arguments) == 1
+    message = capsys.readouterr().err
+    assert "run stopped: trial_0005:" in message and "ran past 5" in message and "log " in message
+    assert not (tmp_path / "designs").exists()
+
+    study = optuna.load_study(study_name="tiny_python-optuna-tpe-seed3",
+                              storage=f"sqlite:///{work / 'tiny_python/optuna-tpe/seed_3/study.db'}")
+    finished = [trial.number for trial in study.trials if trial.state.is_finished()]
+    assert finished == [0, 1, 2, 3]
+
+
+# SG13G2
+
+def test_an_ihp_run_has_its_kit_environment_start_up_file_and_corner_sections(tmp_path):
+    work, designs = run(tmp_path, CASES / "ihp" / "ihp.yaml")
+    start_up = (Path(__import__("os").environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    for corner, section in (("tt", "mos_tt"), ("ss_hot", "mos_ss")):
+        folder = work / "trial_0000" / "ihp_op" / corner
+        assert (folder / "pdk.txt").read_text().strip() == "ihp-sg13g2"
+        assert start_up.strip() in (folder / ".spiceinit").read_text()
+        deck = (folder / f"{corner}.sp").read_text()
+        assert f'cornerMOSlv.lib" {section}' in deck
+    assert "cornerRES.lib\" res_wcs" in (work / "trial_0000" / "ihp_op" / "ss_hot" / "ss_hot.sp").read_text()
+    assert float(table(designs)[0]["worst"]) > 0
+
+
+# CORNERS AS SIGNOFF BUILDS THEM
+
+def test_a_capacitor_figure_matches_signoff_sim_at_ss_hot(tmp_path):
+    """The same deck run by almsi and by `signoff sim` at ss_hot, where the MIM takes its high corner."""
+    from almsi.evaluate import run_job
+    from almsi.kits import load_corners
+    from almsi.spec import Bench
+
+    root = Path(__file__).parent.parent
+    folder = CASES / "mim"
+    done = subprocess.run(["signoff", "sim", "tests/cases/mim/mim.toml", "mim_cap", "--corner", "ss_hot", "--schematic"],
+                          cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = re.search(r"^mim_cap ss_hot: cmim=(\S+)$", done.stdout, re.M)
+    assert found, done.stdout
+    signoff_pf = float(found[1])
+
+    corners = {corner.name: corner for corner in load_corners(folder / "mim.toml")}
+    bench = Bench("mim_cap", deck=folder / "mim_cap.sp", timeout_s=60)
+    status, points = run_job(bench, corners["ss_hot"], str(folder / "mim.spice"), str(tmp_path / "high"), "sky130A")
+    assert status == "done", points
+    status, typical = run_job(bench, corners["tt"], str(folder / "mim.spice"), str(tmp_path / "typical"), "sky130A")
+    assert status == "done", typical
+
+    assert points[0]["cmim"] == pytest.approx(signoff_pf, rel=1e-3)
+    assert points[0]["cmim"] > 1.05 * typical[0]["cmim"]
+
+
+# SHARED STUDY
+
+def test_two_workers_on_one_study_propose_different_candidates(tmp_path):
+    spec = load_spec(TINY / "tiny.yaml")
+    spec = spec.__class__(**{**spec.__dict__, "evaluations": 4})
+    storage = f"sqlite:///{tmp_path / 'shared.db'}"
+    for worker in (0, 1):
+        size(spec, f"almsi size tiny.yaml --worker {worker}", 2, tmp_path / "work", tmp_path / f"designs_{worker}", storage, worker)
+
+    study = optuna.load_study(study_name="tiny-optuna-tpe-seed3", storage=storage)
+    assert len(study.trials) == 8
+    first, second = ([trial.params for trial in study.trials[start:start + 4]] for start in (0, 4))
+    assert first != second
+    for worker in (0, 1):
+        assert "not byte-reproducible" in (tmp_path / f"designs_{worker}" / "tiny" / "corners.md").read_text()

@@ -1,6 +1,6 @@
 # almsi
 
-almsi is a sizing tool for current-mode sampled circuits, such as switched-current (SI) memory cells, built on batch ngspice runs at the corners of a locked specification. Netlists are rendered from Jinja2 SPICE templates and a YAML sizing file, and each simulation runs as its own `ngspice -b` process with one thread. The sizer itself (spec file, optimizers, worst-corner selection, Pareto table and Monte Carlo report) is not built yet, and each missing part stands in `signoff/pending`. What exists is rendering, the kit and corner handling, the analytic and yield layers, and the operating-point, noise, phases and supply benches.
+almsi sizes current-mode sampled circuits, such as switched-current (SI) memory cells, by running batch ngspice at every corner of a signoff configuration under an optimizer. A spec file names a Jinja2 SPICE template, the kit, the corners, the variables with their ranges, the targets and the objectives, and the tool writes a sized netlist, its sizing file and a per-corner table, every figure from a fresh simulation. Each simulation runs as its own `ngspice -b` process with one thread. Five optimizers are offered (Optuna's TPE, NSGA-II and random samplers, pymoo's NSGA-II and SciPy's differential evolution), the first batch can come from the design equations, and each run writes the Pareto table of its objectives. The Monte Carlo report is not built yet and stands in `signoff/pending`.
 
 The tool is proven on `si_cell`, a PMOS SI memory cell on SKY130 at 1.8 V that is laid out in full with our own generator. It is not signed off yet: `signoff run` passes DRC, LVS and extraction of both cells and the idd, area and gap rows, and ends with SIGNOFF OPEN because the error, settle, THD and SNR rows have no bench yet (CI of commit 8e01600).
 
@@ -18,7 +18,7 @@ The tool is proven on `si_cell`, a PMOS SI memory cell on SKY130 at 1.8 V that i
 | `phi1_gate`, `phi1_dummy` | input | gate switch and its dummy |
 | `phi2`, `phi2_b` | input | output switch, on when `phi2` is high |
 
-The top cell `si_cell` adds the switch driver `si_driver` of section 3.3 of the Dynamic Current Mirror Library, fed by the single clock `clk` (high is the sample phase): one NAND, two NOR gates and inverters, with wide NMOS devices in the NOR that drives MS and a delay pair between the gate-switch and dummy drives. Its ports are `vdd`, `vss`, `clk`, `ibias`, `iin` and `iout`, and the six switch signals become internal nets. The driver outputs and the nets `gate`, `x` and `drain` are labelled in the layout for the benches. `python3 -m benches.op --write doc/operating_point.md` prints the operating-point budget at the five locked corners, and `python3 -m benches.noise_static tt` lists the share of each device in the gate noise.
+The top cell `si_cell` adds the switch driver `si_driver` of section 3.3 of the Dynamic Current Mirror Library, fed by the single clock `clk` (high is the sample phase): one NAND, two NOR gates and inverters, with wide NMOS devices in the NOR that drives MS and a delay pair between the gate-switch and dummy drives. Its ports are `vdd`, `vss`, `clk`, `ibias`, `iin` and `iout`, and the six switch signals become internal nets. The driver outputs and the nets `gate`, `x` and `drain` are labelled in the layout for the benches. `python3 -m benches.op --write doc/operating_point.md` prints the operating-point budget at the five locked corners and sf_cold, and `python3 -m benches.noise_static tt` lists the share of each device in the gate noise.
 
 ## Set-up and use
 
@@ -29,9 +29,32 @@ make main
 make test
 ```
 
-`make main` installs the package, renders the netlists, builds the layout and prints the operating-point table of the cell at the five locked corners; it fails when a budget line of that table fails. Until the sizer exists, this table is the main job, and the sizing file records how each value was chosen against it. `make test` installs the package, builds every netlist and layout from source and runs pytest. CI (`.ci/run`) runs `make test`, fails when the build changes a committed file, and then runs `signoff run signoff/si_cell.toml`.
+`make main` installs the package and sizes the core from its default spec (`almsi size specs/si_core_sky130.yaml --seed 1`, about 10 minutes on four cores), then renders the netlists, builds the layout and prints the operating-point table of the cell at the six corners; it fails when a budget line of that table fails. `make test` installs the package, builds every netlist and layout from source and runs pytest. CI (`.ci/run`) runs `make test`, fails when the build changes a committed file, and then runs `signoff run signoff/si_cell.toml`.
 
 Each generated netlist names the command that made it in its first line. Rendering fails before any simulation when the sizing file lacks a variable of the template, and every value in a sizing file can carry a `why` that records how it was chosen.
+
+## Sizing
+
+`almsi size SPEC [--seed N] [--jobs N]` reads and checks the spec file before any simulation, then asks the optimizer for candidates in fixed-size batches. Each candidate is rendered from the template and measured by every bench at every corner of the configuration, in a process pool as wide as `--jobs` (by default the cores the command may use). Results are told back in candidate order, so the same spec, template, kit and seed give byte-identical tables whatever the pool does. The worst corner of each figure decides: the least for a lower bound, the greatest for an upper bound or a figure to minimise. The chosen point is the feasible candidate best in the first objective, the later objectives breaking ties. It is simulated again from scratch before anything is written.
+
+| Spec field | Meaning |
+|---|---|
+| `name` | design name, the output folder `designs/NAME/` |
+| `template`, `kit` | Jinja2 SPICE template, and sky130A or ihp-sg13g2 |
+| `configuration` | signoff configuration, whose corners (its includes first) are the corners of the run |
+| `fixed` | sizing file that gives every template variable not searched |
+| `benches` | a plain ngspice deck that prints `name = value`, or a Python function `module:function` |
+| `variables` | name, `low`, `high`, `kind` (integer, linear or log) and an optional `step` |
+| `targets` | figure (`BENCH.NAME`), `min` or `max`, and the specification row it serves |
+| `objectives` | figures to minimise, the first one deciding the choice |
+| `start` | optional `module:function` and `count`: the first candidates, from the design equations |
+| `optimizer`, `seed`, `evaluations`, `batch` | run settings; `evaluations` must hold at least one batch |
+
+`--optimizer` (or the spec's `optimizer`) picks one of `optuna-tpe`, `optuna-nsga2`, `optuna-random`, `pymoo-nsga2` and `scipy-de`; an unknown name fails with this list. Each is seeded from the run seed and gives the same tables for the same seed. With an optimizer other than the spec's, the outputs go to `designs/NAME-OPTIMIZER/`. The starting candidates of `si_core` come from `almsi.start:si_core`: one ngspice run at tt reads the kit's device values, and eqs. 2.1, 2.18, 2.22, 2.23 and 2.26 of the Dynamic Current Mirror Library give M1's transconductance, CM and MS from the tau and K limits. The start only proposes candidates; every reported figure comes from the benches.
+
+The outputs are `sizing.yaml` (each searched value with the trial and command that chose it), the rendered netlist, and `corners.md` and `corners.csv` with every target and objective at every corner. `pareto.md`, `pareto.csv` and `pareto.png` give the candidates that are feasible and not dominated in the objectives (pymoo's non-dominated sorting), each simulated again from scratch. The run folder `build/almsi/NAME/OPTIMIZER/seed_N/` holds the Optuna study (SQLite), every candidate's runs and `trials.csv`. Finished simulations are kept in `build/almsi/cache/` under a hash of the netlist, the deck, the corner, the kit and the versions of ngspice and almsi, so a run stopped halfway and started again with the same seed gives the same tables and runs none of them again; the chosen point and the front are never taken from the cache. A simulation that ngspice aborts, or a figure that a bench does not print, marks its candidate failed, never zero, and its log is named on the terminal. A time-out stops the whole run with the candidate and its log, and the trials already told stay in the study. With `--storage URL --worker K` several machines share one Optuna study, each worker seeded from the run seed and its index; such a table depends on finishing order and says so.
+
+The corners are built exactly as signoff builds them, passive corners included, and a test compares a MIM capacitance from almsi with `signoff sim` at ss_hot. With ihp-sg13g2, every run has `PDK=ihp-sg13g2` in its environment and the kit's `.spiceinit` beside the deck, and its corners come from the `cornerMOSlv.lib` sections.
 
 ## Tools
 
@@ -53,6 +76,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|
 | `almsi/` | the sizing tool |
 | `templates/` | Jinja2 SPICE topology templates |
+| `specs/` | YAML spec files |
 | `designs/` | committed sizing results, each with the command and seed that made it |
 | `cells/` | LVS schematics, rendered from a template and a sizing |
 | `layout/` | layout generators |
