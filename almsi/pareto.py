@@ -84,7 +84,9 @@ def plot(spec, found, path):
     if len(spec.objectives) >= 3:
         third = spec.objectives[2]
         points = axes.scatter(x, y, c=[row[third] for row in found], cmap="viridis")
-        figure.colorbar(points, ax=axes, label=f"{third}, worst corner")
+        bar = figure.colorbar(points, ax=axes, label=f"{third}, worst corner")
+        bar.formatter.set_useOffset(False)   # values as printed in the table, not as an offset
+        bar.update_ticks()
     else:
         axes.scatter(x, y)
     for row in found:

@@ -22,11 +22,14 @@ TIMEOUT_S = 120
 SEARCHED = ("replica_units", "ms_w", "ms_l", "ms_units", "cm_l", "cm_units")
 FIXED = ("m1_w", "m1_l", "m1_units", "m2_w", "m2_l", "m2_units", "jc_w", "jc_l", "jc_units", "j_units", "cm_w")
 
-# ms_l is spread with A1's sizes: the bound that sets it, MS overdrive at fs_hot, is not seen at tt.
-DESIGNED = ("replica_units", "ms_w", "ms_units", "cm_l", "cm_units")
+# Set by the equations for each target. The rest start at the hand sizing of the fixed file, which was
+# made against the operating-point budget at every corner: the replica (M1's triode margin at sf_cold
+# against J's headroom at ss_hot), A1 (the loop damping through A1), and ms_l (MS overdrive at fs_hot);
+# none of these is seen at tt. A variable that the fixed file lacks is spread by the seed.
+DESIGNED = ("ms_w", "ms_units", "cm_l", "cm_units")
 
 SAMPLE_SHARE = 0.5            # clk is high, the sample phase, for half of each period
-FRACTIONS = (0.7, 0.6, 0.5)   # tau at tt against the eq. 2.23 bound, least noise first
+FRACTIONS = (0.7, 0.65, 0.6, 0.55, 0.5, 0.45, 0.4, 0.35)   # tau at tt against the eq. 2.23 bound, least noise first
 
 # MS is sized for 2.5 times the K bound at tt. On the first sizing the damping read through A1
 # (op.k_loop) is a third to three fifths of the two-port K, and K falls by up to a quarter at fs_hot.
@@ -379,8 +382,25 @@ def characterize(spec, work):
 
 # STARTING POINTS
 
-def targets(variables):
-    return [(fraction, units) for fraction in FRACTIONS for units in grid(variables["replica_units"])]
+def hand_value(spec, variable):
+    """The fixed file's value of a searched variable when it lies on the variable's grid, else None."""
+    entry = spec.fixed.get(variable.name)
+    if entry is None:
+        return None
+    value = entry[0]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return None
+    stepped = variable.kind != "log" and (variable.step is not None or variable.kind == "integer")
+    values = grid(variable) if stepped else None
+    if values is not None:
+        return next((on_grid(variable, found) for found in values if math.isclose(found, value, abs_tol=1e-9)), None)
+    return value if variable.low <= value <= variable.high else None
+
+
+def targets(variables, units=None):
+    """(tau fraction, replica units) in turn: the replica of the hand sizing, or each replica when it has none."""
+    counts = [units] if units is not None else grid(variables["replica_units"])
+    return [(fraction, count) for fraction in FRACTIONS for count in counts]
 
 
 def seeds(spec, measured, count, seed):
@@ -390,10 +410,15 @@ def seeds(spec, measured, count, seed):
     fixed = fixed_of(spec)
     tau = tau_limit(spec)
     k_required = K_MARGIN * k_bound(spec)
-    aims = targets(variables)
+    aims = targets(variables, hand_value(spec, variables["replica_units"]))
 
     rng = np.random.default_rng(seed)
-    free = {variable.name: spread(variable, rng, count) for variable in spec.variables if variable.name not in DESIGNED}
+    free = {}
+    for variable in spec.variables:
+        if variable.name in DESIGNED or variable.name == "replica_units":
+            continue
+        value = hand_value(spec, variable)
+        free[variable.name] = [value] * count if value is not None else spread(variable, rng, count)
 
     points = []
     for index in range(count):
@@ -406,7 +431,8 @@ def seeds(spec, measured, count, seed):
 
 def si_core(spec, count, seed, work):
     """count starting points for the si_core spec: M1's gm, C and MS from the design equations with the
-    kit's values at tt, and the other variables spread by a generator seeded with seed."""
+    kit's values at tt, the other variables at the hand sizing, or spread by a generator seeded with seed
+    where it has no value."""
     checked_count(count)
     variables_of(spec)
     fixed_of(spec)

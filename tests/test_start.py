@@ -60,13 +60,46 @@ def test_every_point_lies_inside_its_bounds_on_its_step(spec, run):
                 assert steps == pytest.approx(round(steps), abs=1e-9), (variable.name, value)
 
 
-def test_the_same_seed_gives_the_same_points_and_another_seed_others(spec, run, tmp_path):
+def test_the_same_seed_gives_the_same_points(spec, run, tmp_path):
     assert start.si_core(spec, 8, 1, tmp_path) == run["points"]
     assert start.seeds(spec, run["measured"], 8, 1) == run["points"]
 
-    other = start.seeds(spec, run["measured"], 8, 2)
+
+HAND = ("a1_pair_w", "a1_pair_l", "a1_cascode_w", "a1_mirror_w", "ms_l", "replica_units")
+
+
+def test_variables_outside_the_equations_start_at_the_hand_sizing_for_every_seed(spec, run):
+    for seed in (1, 2):
+        for point in start.seeds(spec, run["measured"], 8, seed):
+            for name in HAND:
+                assert point[name] == spec.fixed[name][0], (seed, name)
+
+
+def without_hand_values(spec, names):
+    return dataclasses.replace(spec, fixed={name: entry for name, entry in spec.fixed.items() if name not in names})
+
+
+def test_without_a_hand_value_another_seed_spreads_them_otherwise(spec, run):
+    bare = without_hand_values(spec, HAND)
+    first, other = start.seeds(bare, run["measured"], 8, 1), start.seeds(bare, run["measured"], 8, 2)
     for name in ("a1_pair_w", "a1_pair_l", "a1_cascode_w", "a1_mirror_w", "ms_l"):
-        assert [point[name] for point in other] != [point[name] for point in run["points"]], name
+        assert len({point[name] for point in first}) > 1, name
+        assert [point[name] for point in other] != [point[name] for point in first], name
+    assert {point["replica_units"] for point in first} == {3, 4, 5}
+
+
+@pytest.mark.parametrize("value, found", [(4, 4), (4.0, 4), (3.5, None), (6, None), (2, None), ("4", None), (True, None)])
+def test_a_hand_value_counts_only_on_the_grid_of_its_variable(spec, value, found):
+    variable = next(variable for variable in spec.variables if variable.name == "replica_units")
+    changed = dataclasses.replace(spec, fixed=spec.fixed | {"replica_units": (value, "")})
+    assert start.hand_value(changed, variable) == found
+
+
+@pytest.mark.parametrize("value, found", [(1.0, 1.0), (1.1, None), (1.75, None), (0.25, None)])
+def test_a_hand_length_counts_only_on_its_step_inside_its_range(spec, value, found):
+    variable = next(variable for variable in spec.variables if variable.name == "ms_l")
+    changed = dataclasses.replace(spec, fixed=spec.fixed | {"ms_l": (value, "")})
+    assert start.hand_value(changed, variable) == found
 
 
 def test_one_point_and_eight_points(spec, run):
@@ -84,11 +117,10 @@ def test_a_count_below_one_or_not_whole_fails(spec, run, count):
 def test_targets_give_different_points(run):
     points = run["points"]
     assert len({tuple(point.values()) for point in points}) == len(points)
-    assert {point["replica_units"] for point in points} == {3, 4, 5}
+    assert {point["replica_units"] for point in points} == {4}
 
-    # the same replica at 0.7 and at 0.6 of the tau bound
-    first, later = points[0], points[3]
-    assert first["replica_units"] == later["replica_units"]
+    # the same replica at 0.7 and at 0.65 of the tau bound
+    first, later = points[0], points[1]
     assert (first["cm_units"], first["cm_l"]) != (later["cm_units"], later["cm_l"])
 
 
@@ -239,17 +271,17 @@ def test_the_mim_reading_against_the_model_card(spec, run):
 
 
 def test_eq_2_22_sets_c_of_a_point(spec, run):
-    """The first point: replica of 3 units at 0.7 of the tau bound."""
+    """The first point: the hand sizing's replica of 4 units at 0.7 of the tau bound."""
     printed, point = run["printed"], run["points"][0]
-    assert point["replica_units"] == 3
+    assert point["replica_units"] == 4
 
     def gate_c(units, length):
         unit = printed["cm_0"] + (printed["cm_1"] - printed["cm_0"]) * (length - 8) / 16
-        return units * unit + 7 * printed["m1_3_cg"]
+        return units * unit + 7 * printed["m1_4_cg"]
 
     cd = (8 * printed["m2_cd"] + 10 * printed["jc_cd"]
-          + point["ms_units"] * point["ms_w"] * printed[f"ms_3_{[0.5, 0.75, 1, 1.25, 1.5].index(point['ms_l'])}_c"] / 2 / PROBE_W)
-    gm = printed["m1_4_gm"] / (UNIT_RATIO * printed["vsd_4"]) * M1_RATIO * printed["vsd_3"]
+          + point["ms_units"] * point["ms_w"] * printed[f"ms_4_{[0.5, 0.75, 1, 1.25, 1.5].index(point['ms_l'])}_c"] / 2 / PROBE_W)
+    gm = printed["m1_4_gm"] / (UNIT_RATIO * printed["vsd_4"]) * M1_RATIO * printed["vsd_4"]
     target = 0.7 * start.tau_limit(spec)
 
     assert (gate_c(point["cm_units"], point["cm_l"]) + cd) / gm <= target

@@ -50,7 +50,7 @@ Each generated netlist names the command that made it in its first line. Renderi
 | `start` | optional `module:function` and `count`: the first candidates, from the design equations |
 | `optimizer`, `seed`, `evaluations`, `batch` | run settings; `evaluations` must hold at least one batch |
 
-`--optimizer` (or the spec's `optimizer`) picks one of `optuna-tpe`, `optuna-nsga2`, `optuna-random`, `pymoo-nsga2` and `scipy-de`; an unknown name fails with this list. Each is seeded from the run seed and gives the same tables for the same seed. With an optimizer other than the spec's, the outputs go to `designs/NAME-OPTIMIZER/`. The starting candidates of `si_core` come from `almsi.start:si_core`: one ngspice run at tt reads the kit's device values, and eqs. 2.1, 2.18, 2.22, 2.23 and 2.26 of the Dynamic Current Mirror Library give M1's transconductance, CM and MS from the tau and K limits. The start only proposes candidates; every reported figure comes from the benches.
+`--optimizer` (or the spec's `optimizer`) picks one of `optuna-tpe`, `optuna-nsga2`, `optuna-random`, `pymoo-nsga2` and `scipy-de`; an unknown name fails with this list. Each is seeded from the run seed and gives the same tables for the same seed. With an optimizer other than the spec's, the outputs go to `designs/NAME-OPTIMIZER/`. The starting candidates of `si_core` come from `almsi.start:si_core`: one ngspice run at tt reads the kit's device values, and eqs. 2.1, 2.18, 2.22, 2.23 and 2.26 of the Dynamic Current Mirror Library give M1's transconductance, CM and MS for eight targets of tau, from 0.7 to 0.35 of the bound that the settle row sets. The variables that these equations do not set (A1, the VSD replica and the length of MS) start at the hand sizing of the fixed file, made against the operating-point budget at every corner. The start only proposes candidates; every reported figure comes from the benches.
 
 The outputs are `sizing.yaml` (each searched value with the trial and command that chose it), the rendered netlist, and `corners.md` and `corners.csv` with every target and objective at every corner. `pareto.md`, `pareto.csv` and `pareto.png` give the candidates that are feasible and not dominated in the objectives (pymoo's non-dominated sorting), each simulated again from scratch. The run folder `build/almsi/NAME/OPTIMIZER/seed_N/` holds the Optuna study (SQLite), every candidate's runs and `trials.csv`. Finished simulations are kept in `build/almsi/cache/` under a hash of the netlist, the deck, the corner, the kit and the versions of ngspice and almsi, so a run stopped halfway and started again with the same seed gives the same tables and runs none of them again; the chosen point and the front are never taken from the cache. A simulation that ngspice aborts, or a figure that a bench does not print, marks its candidate failed, never zero, and its log is named on the terminal. A time-out stops the whole run with the candidate and its log, and the trials already told stay in the study. With `--storage URL --worker K` several machines share one Optuna study, each worker seeded from the run seed and its index; such a table depends on finishing order and says so.
 
