@@ -1,19 +1,19 @@
 # si_core operating point
 
-Made by `python3 -m benches.op --write doc/operating_point.md` at commit 7718e6e, on the core `si_core` of the schematic `cells/si_cell.spice` with the switches held in
-the sample state, ibias = 10 uA and iout held at 0.6 V. Corners come from the locked limits file.
+Made by `python3 -m benches.op --write doc/operating_point.md` at commit becac7c, on the core `si_core` of the schematic `cells/si_cell.spice` with the switches held in
+the sample state, ibias = 10 uA and iout held at 0.6 V. Corners come from the signoff configuration: the locked ones and sf_cold.
 
 ## Budget lines
 
 | Line | Figure | Bound | Worst | Where | Met |
 |---|---|---|---|---|---|
-| m1_triode_margin | M1 triode margin, Vov - VSD | >= 0 V | 0.015 | ss_cold, +50 uA | yes |
-| j_headroom | J's cascode headroom, Vds - Vdsat of the cascode | >= 0 V | 0.035 | ss_cold, -50 uA | yes |
-| j_margin | J saturation margin, Vds - Vdsat | >= 0 V | 0.067 | ff_cold, -50 uA | yes |
+| m1_triode_margin | M1 triode margin, Vov - VSD | >= 0 V | 0.005 | sf_cold, +50 uA | yes |
+| j_headroom | J's cascode headroom, Vds - Vdsat of the cascode | >= 0 V | 0.026 | sf_cold, -50 uA | yes |
+| j_margin | J saturation margin, Vds - Vdsat | >= 0 V | 0.063 | sf_cold, -50 uA | yes |
 | ms_overdrive | MS overdrive, Vgs - Vt | >= 0.2 V | 0.237 | fs_hot, +50 uA | yes |
 | m2_margin | M2 cascode saturation margin | >= 0 V | 0.772 | fs_hot, +50 uA | yes |
 | a1_cascode_margin | A1 cascode saturation margin, least of two | >= 0 V | 0.328 | fs_hot, +50 uA | yes |
-| a1_swing_margin | A1 output devices saturated, least margin | >= 0 V | 0.152 | ss_cold, -50 uA | yes |
+| a1_swing_margin | A1 output devices saturated, least margin | >= 0 V | 0.116 | sf_cold, -50 uA | yes |
 | k | K of eq. 2.18, from C, Cd, gx and gm of the two-port | >= 1.5 | 3.457 | fs_hot, +50 uA | yes |
 | k_loop | sample-loop damping read off the response, A1 and M2 included | >= 1 | 1.749 | ss_hot, -50 uA | yes |
 | tau | tau, from the sample-loop response | <= 8 ns | 7.978 | fs_hot, +50 uA | yes |
@@ -38,3 +38,6 @@ the sample state, ibias = 10 uA and iout held at 0.6 V. Corners come from the lo
 | ff_cold | -50 | 0.300 | 0.186 | 0.067 | 0.719 | 1.193 | 0.593 | 0.406 | 0.544 | 0.907 | 0.070 | 0.438 | 5.765 | 1.854 | 4.798 | 2.014 | 0.185 | 4.196 | 0.409 | 211.852 |
 | ff_cold | +0 | 0.179 | 0.306 | 0.068 | 0.576 | 1.105 | 0.593 | 0.446 | 0.585 | 0.907 | 0.071 | 0.558 | 5.514 | 1.810 | 4.492 | 2.009 | 0.159 | 3.480 | 0.421 | 161.893 |
 | ff_cold | +50 | 0.057 | 0.427 | 0.069 | 0.433 | 1.027 | 0.593 | 0.503 | 0.642 | 0.907 | 0.071 | 0.680 | 5.404 | 2.129 | 4.797 | 1.997 | 0.137 | 2.692 | 0.384 | 111.925 |
+| sf_cold | -50 | 0.182 | 0.026 | 0.063 | 0.746 | 1.138 | 0.512 | 0.116 | 0.254 | 0.894 | 0.103 | 0.277 | 4.455 | 1.952 | 4.324 | 2.511 | 0.286 | 4.292 | 0.588 | 207.453 |
+| sf_cold | +0 | 0.096 | 0.110 | 0.065 | 0.644 | 1.086 | 0.512 | 0.157 | 0.295 | 0.894 | 0.104 | 0.362 | 5.060 | 1.892 | 3.978 | 2.503 | 0.182 | 3.790 | 0.585 | 157.577 |
+| sf_cold | +50 | 0.005 | 0.200 | 0.066 | 0.535 | 1.040 | 0.513 | 0.215 | 0.352 | 0.894 | 0.104 | 0.452 | 5.634 | 2.572 | 4.658 | 2.491 | 0.144 | 3.222 | 0.491 | 107.624 |
