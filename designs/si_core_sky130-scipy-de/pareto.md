@@ -1,0 +1,21 @@
+# si_core_sky130: the Pareto front
+
+Made by `almsi size specs/si_core_sky130.yaml --seed 1 --optimizer scipy-de` with scipy-de. Each row is a feasible candidate that no other feasible candidate beats in every one of noise.sampled_na, op.tau, op.idd, each the worst over the corners, sorted by pymoo's non-dominated sorting and simulated again from scratch for this table.
+
+| trial | noise.sampled_na | op.tau | op.idd | feasible | a1_pair_w | a1_pair_l | a1_cascode_w | a1_mirror_w | replica_units | ms_w | ms_l | ms_units | cm_l | cm_units |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 71 | 307.1 | 7.919 | 215.1 | yes | 10 | 0.5 | 3.5 | 2.5 | 4 | 2.5 | 0.75 | 4 | 17.5 | 2 |
+| 60 | 315.3 | 7.206 | 215.1 | yes | 13.5 | 0.5 | 3.5 | 2.5 | 4 | 3.5 | 0.75 | 4 | 16 | 2 |
+| 64 | 321.1 | 7.129 | 215.2 | yes | 13.5 | 0.5 | 6.5 | 2.5 | 4 | 4 | 0.75 | 4 | 16 | 2 |
+| 83 | 336.1 | 7.134 | 215.1 | yes | 7 | 0.75 | 3 | 2 | 4 | 3.5 | 0.75 | 4 | 15.5 | 2 |
+| 43 | 363.5 | 6.983 | 215.1 | yes | 18 | 1 | 2.5 | 6 | 4 | 5.5 | 1 | 6 | 15.5 | 2 |
+| 34 | 381.1 | 5.961 | 215.1 | yes | 8 | 1 | 4 | 2.5 | 4 | 4.5 | 1 | 2 | 13.5 | 2 |
+| 1 | 392.2 | 6.781 | 215.1 | yes | 4 | 1 | 4 | 2 | 4 | 3.5 | 1 | 2 | 15 | 2 |
+| 86 | 398.6 | 5.935 | 215.1 | yes | 6.5 | 0.75 | 4 | 5 | 4 | 4 | 1 | 2 | 13.5 | 2 |
+| 85 | 398.9 | 5.886 | 215.2 | yes | 8.5 | 1 | 7.5 | 3.5 | 4 | 6.5 | 0.75 | 6 | 12 | 2 |
+| 2 | 411 | 6.118 | 215.1 | yes | 4 | 1 | 4 | 2 | 4 | 4 | 1 | 2 | 13.5 | 2 |
+| 3 | 433.1 | 5.478 | 215.1 | yes | 4 | 1 | 4 | 2 | 4 | 4.5 | 1 | 2 | 12 | 2 |
+| 19 | 443.5 | 5.222 | 215.1 | yes | 4 | 1 | 4 | 2 | 4 | 4 | 1 | 2 | 11.5 | 2 |
+| 4 | 448 | 5.16 | 215.1 | yes | 4 | 1 | 4 | 2 | 4 | 5.5 | 1 | 2 | 11 | 2 |
+| 5 | 472.9 | 4.687 | 215.1 | yes | 4 | 1 | 4 | 2 | 4 | 6.5 | 1 | 2 | 19.5 | 1 |
+| 6 | 500.4 | 4.259 | 215.1 | yes | 4 | 1 | 4 | 2 | 4 | 4.5 | 1 | 4 | 16.5 | 1 |
