@@ -113,7 +113,7 @@ def simulations_text(found, spec, budget):
     count = simulations(found, spec)
     if count is None:
         return f"none feasible in {budget} candidates (> {budget * runs_per_candidate(spec) + found.extra})"
-    return f"{count} ({found.candidates} candidates)"
+    return f"{count} ({found.candidates} candidate{'' if found.candidates == 1 else 's'})"
 
 
 def ratio_text(random, started, spec):

@@ -73,6 +73,7 @@ def test_simulations_count_runs_of_the_candidates_up_to_the_first_feasible_and_t
     assert runs == 3
     assert benchmark.simulations(found(5, extra=1), tiny) == 16
     assert benchmark.simulations_text(found(5, extra=1), tiny, 12) == "16 (5 candidates)"
+    assert benchmark.simulations_text(found(1, extra=1), tiny, 12) == "4 (1 candidate)"
 
 
 def test_a_search_without_a_feasible_point_is_shown_as_a_lower_bound(tiny):

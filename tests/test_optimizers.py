@@ -1,6 +1,7 @@
 import csv
 import math
 import os
+import shutil
 import signal
 import subprocess
 import sys
@@ -230,23 +231,36 @@ def command(work, designs):
             "--jobs", "1", "--optimizer", "pymoo-nsga2"]
 
 
+STALL_AFTER = 15      # simulations that the killed run finishes; the run makes 36 and the chosen point's
+POLLS = 3000          # checks, 0.1 s apart, for the stalled simulation
+
+
 def kept(work):
     return sorted(path.name for path in (work / "cache").rglob("*.json"))
 
 
 def test_a_killed_run_resumes_from_the_cache_with_the_same_tables(tmp_path, runs):
+    """The first run finds the stand-in ngspice of tests/cases/tiny/stall first on its PATH, which holds the
+    run at its sixteenth simulation; the test kills it there, so the kill does not race the machine's speed."""
     environment = {**os.environ, "PYTHONPATH": os.pathsep.join([str(TINY), str(ROOT)])}
+    stall = tmp_path / "stall"
+    stall.mkdir()
+    stalled = {**environment, "PATH": os.pathsep.join([str(TINY / "stall"), environment["PATH"]]),
+               "REAL_NGSPICE": shutil.which("ngspice"), "STALL_DIR": str(stall), "STALL_AFTER": str(STALL_AFTER)}
     work, designs = tmp_path / "work", tmp_path / "designs"
-    process = subprocess.Popen(command(work, designs), env=environment, start_new_session=True,
-                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    for _ in range(600):
-        if len(kept(work)) >= 14 or process.poll() is not None:
+    process = subprocess.Popen(command(work, designs), env=stalled, start_new_session=True,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    for _ in range(POLLS):
+        if (stall / "stalled").exists() or process.poll() is not None:
             break
         time.sleep(0.1)
+    ended = process.poll()
     os.killpg(process.pid, signal.SIGKILL)
-    process.wait()
+    _, error = process.communicate()
+    assert ended is None, f"the run ended before its simulation {STALL_AFTER + 1}: {error}"
+    assert (stall / "stalled").exists(), f"the run did not reach its simulation {STALL_AFTER + 1} in {POLLS} polls"
     before = kept(work)
-    assert 14 <= len(before) < 36, "the run ended before it could be killed"
+    assert len(before) == STALL_AFTER
     assert not (designs / "tiny_pareto-pymoo-nsga2").exists()
 
     done = subprocess.run(command(work, designs), env=environment, capture_output=True, text=True)
