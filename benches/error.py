@@ -1,11 +1,12 @@
 """Post script of the error bench: the held output at each DC input level against the level.
 
 The periods are split into runs at each copy of the x-node voltage that the bench makes in a hold phase
-(v(copy) high), and each run holds one level for three or more clock periods. A run is measured when the run before it was at the
-opposite level (its output then sits at the x-node voltage of a following cell); its held output is that of
-its last period. The error of a level is the held current into iout less the input level. Prints error_pct (the largest error over the
-levels, in % of the 100 uA span), offset_na and gain_error_pct (intercept and slope less one of the
-least-squares line of held output against level).
+(v(copy) high), and each run holds one level for three or more clock periods. A run is measured when the
+run before it was at the opposite level, so that its output sits at the x-node voltage of a following cell.
+Its held output is that of its second-last period, since the last one already holds the copy for the next
+run. The error of a level is the held current into iout less the input level. Prints error_pct (the largest
+error over the levels, in % of the 100 uA span), offset_na and gain_error_pct (intercept, and slope less
+one, of the least-squares line of held output against level).
 """
 
 import sys
@@ -42,13 +43,14 @@ def runs_of(waves, vdd):
 
 
 def levels(waves, vdd):
-    """(level, held output) in uA of every measured run: a run that follows a run at the opposite level, its
-    held output that of its last period."""
+    """(level, held output) in uA of every measured run: a run that follows a run at the opposite level. Its
+    held output is that of its second-last period, because the bench copies the x-node voltage for the next
+    run in the hold phase of the last one."""
     runs = runs_of(waves, vdd)
     short = [f"{level:+.1f} uA" for level, found in runs if len(found) < PERIODS_PER_LEVEL]
     if short:
         raise HeldError(f"fewer than {PERIODS_PER_LEVEL} clock periods in the runs at {', '.join(short)}")
-    measured = [(level, held_ua(waves, found[-1])) for (before, _), (level, found) in zip(runs, runs[1:])
+    measured = [(level, held_ua(waves, found[-2])) for (before, _), (level, found) in zip(runs, runs[1:])
                 if abs(before + level) < SAME_UA]
     if len({round(level, 3) for level, _ in measured}) < 2:
         raise HeldError(f"{len(measured)} runs follow a run at the opposite level; two levels at least are needed")

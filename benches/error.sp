@@ -4,8 +4,9 @@
 * sample phase at the opposite level: a following cell of the same type (Fig. 2.3 of the Dynamic Current
 * Mirror Library) samples the inverted current, so this is the drain swing between the phases of a chain.
 * Runs of three clock periods: 0, 0, +50, -50, +50, -25, +25, -25 uA. A run is measured when the run before
-* it was at the opposite level; the first two runs only set the state. Each run's output holds the x-node
-* voltage of the last sample phase of the run before it.
+* it was at the opposite level, so the first 0 and +50 uA runs only set the state. The x-node voltage of the
+* last sample phase of a run is copied in the hold phase of its last period, and the output holds it through
+* the next run; the post script therefore reads the second-last period of each run.
 xdut vdd vss clk ibias iin iout si_cell
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -34,6 +35,9 @@ cprevious xprevious 0 1p
 bout ioutsrc 0 v = v(xprevious)
 vout iout ioutsrc 0
 
+* Gear integration, because the trapezoidal rule rings by about 2 uA from point to point in the
+* current of the ideal output source.
+.options method=gear
 .tran 0.1n 4821n
 .control
 set wr_singlescale

@@ -20,6 +20,9 @@ cheld xheld 0 1p
 bout ioutsrc 0 v = v(xheld)
 vout iout ioutsrc 0
 
+* Gear integration, because the trapezoidal rule rings by about 2 uA from point to point in the
+* current of the ideal output source.
+.options method=gear
 .tran 0.1n 13221n
 .control
 set wr_singlescale

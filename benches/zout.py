@@ -14,6 +14,7 @@ from benches.held import WINDOW_S, HeldError, average, corner_vdd, held_ua, leve
 SAME_UA = 1e-3
 RUN = 6
 LEAST_STEP_V = 0.05
+LEAST_CHANGE_UA = 1e-3      # under this the held current is not resolved
 
 
 def impedance(waves, vdd):
@@ -32,8 +33,9 @@ def impedance(waves, vdd):
     if abs(volts[1] - volts[0]) < LEAST_STEP_V:
         raise HeldError(f"the output moves {abs(volts[1] - volts[0]) * 1e3:.1f} mV, less than "
                         f"{LEAST_STEP_V * 1e3:.0f} mV")
-    if amps[1] == amps[0]:
-        raise HeldError("the held current does not move at all, which a simulation never gives")
+    if abs(amps[1] - amps[0]) < LEAST_CHANGE_UA:
+        raise HeldError(f"the held current moves {abs(amps[1] - amps[0]) * 1e3:.3f} nA, less than "
+                        f"{LEAST_CHANGE_UA * 1e3:.0f} nA, which the held average does not resolve")
     return volts, amps, (volts[1] - volts[0]) / (amps[1] - amps[0])
 
 

@@ -28,6 +28,9 @@ cxb xb 0 1p
 bout ioutsrc 0 v = time < 1230n ? v(xheld) : (time < 1830n ? v(xa) : v(xb))
 vout iout ioutsrc 0
 
+* Gear integration, because the trapezoidal rule rings by about 2 uA from point to point in the
+* current of the ideal output source.
+.options method=gear
 .tran 0.1n 2421n
 .control
 set wr_singlescale
