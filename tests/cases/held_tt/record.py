@@ -166,7 +166,7 @@ The script runs `signoff sim {CONFIG} {' '.join(BENCHES)} --corner tt --schemati
 |---|---|---|---|---|
 {files}
 
-The thinned waveforms are kept gzipped, because the rows inside the averaging windows cannot be dropped and the plain text would exceed 300 kB. `figures.toml` holds the figures of the full-resolution waveforms, with the held currents and settling errors behind them.
+The thinned waveforms are kept gzipped, a fifth to a seventh of their text. `figures.toml` holds the figures of the full-resolution waveforms, with the held currents and settling errors behind them.
 
 ## Thinning
 
