@@ -47,12 +47,12 @@ xj_{{ unit }} jd ibias vss vss {{ nfet }} w={{ bias_n_w }} l={{ bias_n_l }}
 xjc_{{ unit }} x vcn jd vss {{ nfet }} w={{ jc_w }} l={{ jc_l }}
 {%- endfor %}
 
-* GATE SWITCH MS AND HALF-WIDTH DUMMY MSD
+* GATE SWITCH MS AND DUMMY MSD
 {%- for unit in range(ms_units) %}
 xms_{{ unit }} x phi1_gate gate vss {{ nfet }} w={{ ms_w }} l={{ ms_l }}
 {%- endfor %}
-{%- for unit in range(ms_units // 2) %}
-xmsd_{{ unit }} gate phi1_dummy gate vss {{ nfet }} w={{ ms_w }} l={{ ms_l }}
+{%- for unit in range(msd_units) %}
+xmsd_{{ unit }} gate phi1_dummy gate vss {{ nfet }} w={{ msd_w }} l={{ ms_l }}
 {%- endfor %}
 
 * ADDED GATE CAPACITANCE CM, TOP PLATE ON THE GATE
