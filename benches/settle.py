@@ -6,8 +6,9 @@ same level that it starts, where the cell has had full sample phases since. For 
 - settle_ns is the sample-phase length, from the rising to the falling clock edge, at which the error
   enters the band of 250 ppm of the 100 uA span (25 nA) for good: between the longest length still outside
   and the next one inside, the error is taken to fall exponentially. If the shortest length is inside, that
-  length is printed, an upper bound; if the full sample phase is outside, the script fails.
-- residual_ppm is the error after the full 5 MHz sample phase, in ppm of the span.
+  length is printed, an upper bound. If the longest length (past the 99.8 ns of the 5 MHz clock) is still
+  outside, that length is printed as a lower bound, which is past the settle row's limit.
+- residual_ppm is the error after the 99.8 ns sample phase of the 5 MHz clock, in ppm of the span.
 Both print the worse of the two directions.
 """
 
@@ -21,7 +22,7 @@ BAND = 250e-6                 # of full scale
 STEP_UA = 90.0                # a change of level at least this large is a full-scale step
 SAME_UA = 1e-3
 RUN = 3                       # periods at one level from a step on, at least
-FULL_NS = 99.0                # a sample phase at least this long is a full one
+FULL_NS = 99.0                # a sample phase from here to 1 ns longer is the 5 MHz one
 DIRECTIONS = ("up", "down")
 
 
@@ -49,7 +50,7 @@ def errors(waves, vdd):
         found["up" if level > before else "down"].append(((fall - start) * 1e9, error))
     for direction in DIRECTIONS:
         lengths = [length for length, _ in found[direction]]
-        if not any(length >= FULL_NS for length in lengths):
+        if not any(FULL_NS <= length < FULL_NS + 1 for length in lengths):
             raise HeldError(f"no step {direction} with a full sample phase")
         if len(set(round(length, 3) for length in lengths)) != len(lengths):
             raise HeldError(f"two steps {direction} with the same sample phase")
@@ -57,26 +58,25 @@ def errors(waves, vdd):
 
 
 def settle_time(pairs, band_na):
-    """Sample-phase length in ns at which the error enters the band for good."""
+    """Sample-phase length in ns at which the error enters the band for good, and whether that is only a
+    lower bound (the error is still outside the band after the longest phase)."""
     pairs = sorted(pairs)
     outside = [index for index, (_, error) in enumerate(pairs) if error > band_na]
     if not outside:
-        return pairs[0][0]
+        return pairs[0][0], False
     last = outside[-1]
     if last == len(pairs) - 1:
-        length, error = pairs[-1]
-        raise HeldError(f"the error after a {length:.1f} ns sample phase is {error:.1f} nA, outside the "
-                        f"{band_na:.0f} nA band: not settled")
+        return pairs[-1][0], True
     (t0, e0), (t1, e1) = pairs[last], pairs[last + 1]
     if e1 <= 0:
-        return t1
-    return t0 + (t1 - t0) * math.log(e0 / band_na) / math.log(e0 / e1)
+        return t1, False
+    return t0 + (t1 - t0) * math.log(e0 / band_na) / math.log(e0 / e1), False
 
 
 def figures(found):
     band_na = BAND * FULL_SCALE_UA * 1e3
-    settle = {direction: settle_time(found[direction], band_na) for direction in DIRECTIONS}
-    residual = {direction: max(error for length, error in found[direction] if length >= FULL_NS)
+    settle = {direction: settle_time(found[direction], band_na)[0] for direction in DIRECTIONS}
+    residual = {direction: max(error for length, error in found[direction] if FULL_NS <= length < FULL_NS + 1)
                 / (FULL_SCALE_UA * 1e3) * 1e6 for direction in DIRECTIONS}
     return settle, residual
 
@@ -91,7 +91,9 @@ def main():
         raise SystemExit(f"settle: {error}")
     for direction in DIRECTIONS:
         steps = ", ".join(f"{length:.1f} ns {error:.2f} nA" for length, error in sorted(found[direction]))
-        print(f"* step {direction}: {steps}; settled at {settle[direction]:.4g} ns")
+        time, bound = settle_time(found[direction], BAND * FULL_SCALE_UA * 1e3)
+        state = f"not settled after the longest phase, so at least {time:.4g} ns" if bound else f"settled at {time:.4g} ns"
+        print(f"* step {direction}: {steps}; {state}")
     print(f"settle_ns = {max(settle.values()):.6g}")
     print(f"residual_ppm = {max(residual.values()):.6g}")
     return 0

@@ -427,13 +427,28 @@ def test_the_25_na_band_at_the_shortest_phase(first, expected):
 
 
 @pytest.mark.parametrize("last", [24.9, 25.1])
-def test_a_full_phase_outside_the_band_is_not_settled(last):
+def test_a_longest_phase_just_outside_the_band_gives_a_lower_bound(last):
     down = [100] * 7 + [last]
+    time, bound = settle.settle_time(list(zip(LENGTHS_NS, down)), 25.0)
     if last < 25:
-        assert settle_of(QUICK, down)["down"] == pytest.approx(90 + 9.8 * math.log(4) / math.log(100 / 24.9), abs=1e-6)
+        assert (time, bound) == (pytest.approx(90 + 9.8 * math.log(4) / math.log(100 / 24.9), abs=1e-6), False)
     else:
-        with pytest.raises(held.HeldError, match="not settled"):
-            settle_of(QUICK, down)
+        assert (time, bound) == (pytest.approx(99.8), True)
+
+
+def test_a_lower_bound_is_printed_and_named(tmp_path):
+    lengths = LENGTHS_NS + (120, 160)
+    waves = bench_waves(settle_schedule(QUICK + [30, 26], QUICK + [1, 1], lengths=lengths))
+    times, residual = settle.figures(settle.errors(waves, VDD))
+    assert times["up"] == pytest.approx(160)
+    assert times["down"] < 99.8
+    folder = tmp_path / "settle"
+    write_waves(folder, "settle", waves)
+    result = run_post("settle", folder)
+    assert printed(result)["settle_ns"] == pytest.approx(160)
+    assert "not settled after the longest phase, so at least 160 ns" in result.stdout
+    # the residual is read after the 99.8 ns phase, not after 120 or 160 ns
+    assert residual["up"] == pytest.approx(QUICK[-1] / 100e3 * 1e6, abs=1e-4)
 
 
 def test_settling_counts_from_the_last_error_outside_the_band():
@@ -442,7 +457,7 @@ def test_settling_counts_from_the_last_error_outside_the_band():
 
 
 def test_an_error_of_zero_after_the_band_gives_that_length():
-    assert settle.settle_time([(40.0, 0.0), (30.0, 100.0), (50.0, 0.0)], 25.0) == 40.0
+    assert settle.settle_time([(40.0, 0.0), (30.0, 100.0), (50.0, 0.0)], 25.0) == (40.0, False)
 
 
 @pytest.mark.parametrize("full_ua, full_scale", [(45.05, True), (44.95, False)])
