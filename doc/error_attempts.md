@@ -2,11 +2,7 @@
 
 The held error of `si_cell` was almost all pedestal. MS (nfet_01v8, 16/1 um) put more channel charge on the gate of M1 than the half-width dummy MSD took back, so the held output sat 0.3 to 2.5 uA below the input at every corner. We closed the error row by cutting MS to the size that K allows, giving NOR1 a wider NMOS, and setting the dummy ratio from a measured split of MS's charge. The larger CM of the last lever was not needed and does not fit the tau line.
 
-Every figure below comes from the extracted cell. Each attempt was built with `make netlists layout` and simulated with
-
-    taskset -c 2-5 signoff sim signoff/si_cell.toml error settle thd phases supply --samples 0 -j 4 --out /tmp/d/RUN
-
-followed by `python3 -m benches.op`, which met every line in every attempt listed here. The run name is given with each table.
+Every figure below comes from the extracted cell.
 
 ## Final design
 
@@ -16,22 +12,59 @@ followed by `python3 -m benches.op`, which met every line in every attempt liste
 | MSD | 1 finger of 1.8/1 um, ratio 0.514 | 2 fingers of 4/1 um, ratio 0.5 |
 | NOR1 NMOS (`drv_gate_wn`) | 8/0.15 um | 4/0.15 um |
 
-Run `final`, at commit f08d97a (zout added to the bench list):
+These figures come from the repaired benches (see below). Error, THD and zout are from `signoff sim signoff/si_cell.toml error settle thd zout phases supply --samples 0 -j 8` at commit 4c091c5. Settle is from `signoff sim signoff/si_cell.toml settle --samples 0 -j 4` with the settle deck of commit 78456fd, whose hold phases are all 100.2 ns.
 
-| Corner | Error (% FS) | Offset (nA) | Gain error (%) | Settle (ns) | THD (dB) | Zout (Mohm) |
-|---|---|---|---|---|---|---|
-| tt | 0.166 | 57 | -0.071 | 57.4 | -88.4 | 1.01 |
-| ss_hot | 0.136 | 37 | -0.087 | 61.4 | -78.1 | 0.92 |
-| ss_cold | 0.096 | -3 | -0.073 | 54.4 | -70.7 | 0.58 |
-| fs_hot | 0.145 | 45 | -0.048 | 67.1 | -80.6 | 1.47 |
-| ff_cold | 0.084 | 7 | +0.035 | 53.5 | -78.8 | 0.93 |
-| sf_cold | 0.079 | -36 | -0.081 | 52.6 | -69.4 | 0.44 |
+| Corner | Error (% FS) | Offset (nA) | Gain error (%) | Settle (ns) | Residual (ppm) | THD (dB) | Zout (Mohm) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.282 | 29 | -0.477 | 50.0 | 66.8 | -84.7 | 1.01 |
+| ss_hot | 0.327 | 22 | -0.608 | 65.0 | 70.9 | -79.1 | 0.92 |
+| ss_cold | 0.365 | -32 | -0.607 | 52.7 | 1.7 | -71.9 | 0.57 |
+| fs_hot | 0.269 | 45 | -0.434 | 68.3 | 14.2 | -78.9 | 1.47 |
+| ff_cold | 0.231 | 13 | -0.436 | 52.9 | 0.6 | -75.3 | 0.93 |
+| sf_cold | 0.465 | -61 | -0.709 | 47.8 | 180.2 | -69.6 | 0.44 |
 
-Supply current is 212 to 222 uA, the smallest phase gap is 0.47 ns (in_out_gap at ff_cold) and the cell measures 80.3 x 131.3 um (10584 um2 in the signoff figures). DRC and LVS pass (`signoff run signoff/si_cell.toml --only drc,lvs`). The operating-point table was remade at f08d97a. Its tightest lines are K 1.91 at fs_hot, k_loop 1.07 at ss_hot and tau 7.63 ns at fs_hot.
+Ten mismatch samples at tt give 0.244 to 0.279 % FS (`signoff sim signoff/si_cell.toml error --corner tt --samples 10 -j 8`, same commit). Supply current is 212 to 222 uA. The smallest phase gap is 0.47 ns (in_out_gap at ff_cold), and the cell measures 80.3 x 131.3 um (10584 um2). DRC and LVS pass. The operating-point table was remade at f08d97a. Its tightest lines are K 1.91 at fs_hot, k_loop 1.07 at ss_hot and tau 7.63 ns at fs_hot.
 
-The error row is met with a margin of three, but the error bench reads most levels with the output at the cell's own x voltage (see the bench notes below). Read from the periods in which the output does sit at the opposite level's x voltage, the same run gives 0.21 to 0.51 % FS, with sf_cold at 0.508 %. That figure is set by the output conductance (0.44 Mohm at sf_cold), not by the pedestal.
+The error row is met at every corner, but with only 7 % to spare at sf_cold. Almost all of what is left is gain error from the output conductance (next section), not the pedestal.
+
+## Error budget, restated
+
+The architecture budgeted 40 nA for the output conductance, taking 10 Mohm and a 0.4 V drain swing. In a chain of same-type cells, a cell holds its output while the next cell samples the inverted current, so the drain swing is that between the x-node voltages at -50 and +50 uA. The table gives that swing, the measured zout, and the current that the swing costs at full scale. Offset, residual and zout are from the runs of the table above.
+
+| Corner | x swing (V) | Zout (Mohm) | Output conductance (nA) | Pedestal offset (nA) | Settling residual (nA) |
+|---|---|---|---|---|---|
+| tt | 0.229 | 1.01 | 227 | 29 | 6.7 |
+| ss_hot | 0.226 | 0.92 | 245 | 22 | 7.1 |
+| ss_cold | 0.160 | 0.57 | 282 | -32 | 0.2 |
+| fs_hot | 0.270 | 1.47 | 184 | 45 | 1.4 |
+| ff_cold | 0.226 | 0.93 | 242 | 13 | 0.1 |
+| sf_cold | 0.152 | 0.44 | 345 | -61 | 18.0 |
+
+Restated against the 500 nA row:
+
+| Term | Budget in the architecture | Measured, worst corner |
+|---|---|---|
+| Output conductance | 40 nA | 345 nA at sf_cold |
+| Glitch at the phase change, at the end of the hold phase | under 20 nA | part of the residual below |
+| Charge injection left after the dummy | 100 nA | 61 nA offset at sf_cold, and -79 to +37 nA over the levels at the cell's own x voltage |
+| Incomplete settling | 25 nA | 18 nA at sf_cold |
+| Total | under 200 nA | 465 nA at sf_cold |
+
+The output-conductance line is now the budget. At the measured zout of 0.44 to 1.47 Mohm, far under the 10 Mohm of the zout stretch row, the 0.15 to 0.27 V swing alone costs 184 to 345 nA.
+
+## Bench repairs
+
+The attempt tables below were read by the first version of the error bench, which took each run's last period. In that period the bench had already copied the x-node voltage for the next run, so every level but the last -25 uA run was read with the output at the cell's own x-node voltage, and the output conductance hardly entered. Those decks also used the trapezoidal rule, under which the current of the ideal output source alternated by about 3 uA from one time point to the next in the hold phase. The repaired error bench (commit 03875e1) reads the second-last period of each run and uses Gear integration. For the final design it gives 0.23 to 0.46 % FS in place of 0.08 to 0.17 %. The attempt tables keep their old figures, so they compare the attempts with each other, not with the row.
+
+The thd and settle benches still hold the output at the x-node voltage of the cell's own last sample, so the output conductance does not reach them.
 
 ## Attempts
+
+Each attempt was built with `make netlists layout` and simulated with
+
+    taskset -c 2-5 signoff sim signoff/si_cell.toml error settle thd phases supply --samples 0 -j 4 --out /tmp/d/RUN
+
+followed by `python3 -m benches.op`, which met every line in every attempt listed here. The run name is given with each table. The scratch runs were not kept.
 
 ### Attempt 0, first layout
 
@@ -129,26 +162,20 @@ THD at ss_cold went from -50.8 dB to -70.7 dB, and at sf_cold from -51.3 dB to -
 
 ## Fault figures on the final design
 
-Neither fault is written into the signoff configuration yet.
+Both faults are `[[fault]]` entries in the signoff configuration, as patches in `tests/faults` rebuilt with `make netlists layout`.
 
-- dummy_double: `msd_units` 1 to 2 (two 1.8/1 um fingers, ratio 1.03), run `dummy_double`.
-- rgc_shrunk: A1's tail `xa1t` from `w={{ bias_n_w }}` to `w={{ bias_n_w / 4 }}` (3/2 um) in a copy of the template, and `a1_pair_w` 4 to 1 um, run `rgc_shrunk` (error and settle only). `benches.op` then fails j_headroom (-0.014 V at sf_cold), K (1.476 at fs_hot) and tau (9.43 ns at fs_hot).
+- dummy_double: `msd_units` 1 to 2 (two 1.8/1 um fingers, ratio 1.03). It must fail the error row.
+- rgc_shrunk: A1's tail `xa1t` at `w={{ bias_n_w / 4 }}` (3/2 um) and `a1_pair_w` 4 to 1 um. It must fail the settle row. `benches.op` then fails j_headroom (-0.014 V at sf_cold), K (1.476 at fs_hot) and tau (9.43 ns at fs_hot).
 
-| Corner | dummy_double error (% FS) | rgc_shrunk error (% FS) | rgc_shrunk settle |
-|---|---|---|---|
-| tt | 2.348 | 0.306 | not settled, 726 nA left |
-| ss_hot | 1.954 | 0.426 | not settled, 67.8 nA left |
-| ss_cold | 2.830 | 0.186 | not settled, 211 nA left |
-| fs_hot | 1.544 | 0.986 | not settled, 60.3 nA left |
-| ff_cold | 2.811 | 0.279 | not settled, 501 nA left |
-| sf_cold | 3.260 | 0.181 | not settled, 327 nA left |
+The error figures below are from the first error bench (runs `dummy_double` and `rgc_shrunk`). The settle figures are from the settle bench of commit 78456fd, on a copy of that commit with the rgc_shrunk patch applied (`signoff sim signoff/si_cell.toml settle --samples 0 -j 4`).
 
-dummy_double breaks the error row at every corner by a factor of three or more. rgc_shrunk breaks it only at fs_hot, while the settle post exits with "not settled" at every corner, so the settle row is the one that catches it.
+| Corner | dummy_double error (% FS) | rgc_shrunk error (% FS) | rgc_shrunk settle (ns) | rgc_shrunk residual (ppm) |
+|---|---|---|---|---|
+| tt | 2.348 | 0.306 | 143.3 | 7295 |
+| ss_hot | 1.954 | 0.426 | at least 160 | 50034 |
+| ss_cold | 2.830 | 0.186 | 153.4 | 2225 |
+| fs_hot | 1.544 | 0.986 | at least 160 | 40085 |
+| ff_cold | 2.811 | 0.279 | 148.7 | 5040 |
+| sf_cold | 3.260 | 0.181 | 153.1 | 3284 |
 
-## Bench notes
-
-- The error bench copies the x voltage 20 ns before each change of level. That falls inside the hold phase of the run's last period, before its 16 ns window. The held output that the post reads therefore sits at the cell's own x voltage for every measured level but the last (-25 uA), which is the only one read with the drain swing of a following cell. Read from the second period of each run, where the output does sit at the opposite level's x voltage, the final design gives 0.311, 0.310, 0.395, 0.275, 0.213 and 0.508 % FS (tt, ss_hot, ss_cold, fs_hot, ff_cold, sf_cold), with gain errors of -0.42 to -0.74 %.
-- The thd and settle benches hold the output at the x voltage of the cell's own last sample, so the output conductance does not reach them either.
-- `i(vout)` alternates by about 3 uA peak to peak from one time point to the next during the hold phase. This is trapezoidal ringing of the ideal source that drives the output. The 16 ns trapezoid average removes most of it, but its interpolated ends leave a few nA that depend on where the time points fall.
-- The settle post exits with an error when the step is not settled after 99.8 ns, so the row then reports no value instead of a failing figure.
-- The split above comes from a quasi-static charge model. The Dynamic Current Mirror Library (section 2.4.1) warns that circuit simulators model charge injection poorly, so the ratio of 0.514 should be checked on silicon or with a non-quasi-static switch model.
+dummy_double breaks the error row at every corner by a factor of three or more. rgc_shrunk breaks the error row only at fs_hot, and the settle row at every corner.
