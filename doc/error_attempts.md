@@ -52,6 +52,29 @@ Restated against the 500 nA row:
 
 The output-conductance line is now the budget. At the measured zout of 0.44 to 1.47 Mohm, far under the 10 Mohm of the zout stretch row, the 0.15 to 0.27 V swing alone costs 184 to 345 nA.
 
+## Where the output conductance comes from
+
+A probe deck on the schematic at commit 343a5fb split the held output between the branches that meet at `x`. It was the zout deck with the drain currents of one finger of J's cascode and one finger of M2 written out. Between the two 0 uA holds, with the output at the x-node voltages of -50 and +50 uA, it compares the averages over the last 16 ns of the hold. The probe deck was not kept.
+
+| Corner | x (V) | Zout (Mohm) | J branch (Mohm) | Drain of J (V) |
+|---|---|---|---|---|
+| sf_cold | 0.247 to 0.369 | 0.42 | 0.43 | 0.149 to 0.155 |
+| ss_cold | 0.266 to 0.398 | 0.65 | 0.66 | 0.160 to 0.165 |
+| tt | 0.367 to 0.594 | 2.02 | 2.15 | 0.186 to 0.189 |
+| fs_hot | 0.502 to 0.819 | 3.78 | 4.35 | 0.215 to 0.217 |
+
+M2's branch changes by under 1.4 nA over the step, about 30 Mohm, so the regulated cascode of M1 is not the limit. J's plain cascode is. At sf_cold its drain-source voltage is about 0.1 V, close to its saturation voltage. It then passes 5.8 mV of the 121 mV step to the drain of J, a voltage gain of only 21. The extracted zout is lower than the schematic's at tt and fs_hot (1.01 and 1.47 Mohm), and close to it at the cold corners.
+
+We tried two changes on the schematic with `benches.op` and this probe deck. Neither was taken.
+
+| Change | Zout at sf_cold (Mohm) | Zout at fs_hot (Mohm) | Operating-point lines |
+|---|---|---|---|
+| none | 0.42 | 3.78 | met |
+| J's cascode 20 x 5/2 um in place of 10 x 5/1 um | 0.59 | 5.48 | K 1.23 at ss_hot, -50 uA (Cd 0.63 pF); j_headroom 0.005 V |
+| all 10 uA NMOS mirrors and J at 24/4 um in place of 12/2 um | 0.47 | 4.34 | k_loop 0.991 at ss_hot, -50 uA |
+
+A longer cascode adds drain capacitance at `x` and breaks K, and a longer J does little while its cascode has no headroom. The output conductance therefore needs headroom for J's cascode: a higher x-node voltage in the sample phase, or a regulated cascode. This is the headroom lever of the noise work, and `almsi:stretch:zout` keeps the figure.
+
 ## Bench repairs
 
 The attempt tables below were read by the first version of the error bench, which took each run's last period. In that period the bench had already copied the x-node voltage for the next run, so every level but the last -25 uA run was read with the output at the cell's own x-node voltage, and the output conductance hardly entered. Those decks also used the trapezoidal rule, under which the current of the ideal output source alternated by about 3 uA from one time point to the next in the hold phase. The repaired error bench (commit 03875e1) reads the second-last period of each run and uses Gear integration. For the final design it gives 0.23 to 0.46 % FS in place of 0.08 to 0.17 %. The attempt tables keep their old figures, so they compare the attempts with each other, not with the row.
