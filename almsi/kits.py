@@ -191,6 +191,17 @@ def row_bound(path, name, side):
     return float(row[side])
 
 
+def bound_text(low, high, unbounded):
+    """The bound of a line as a table shows it; `unbounded` is the word for a line with neither bound."""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f">= {low:g}"
+    if high is not None:
+        return f"<= {high:g}"
+    return unbounded
+
+
 def load_corners(path):
     path = Path(path)
     table = read_limits(path)

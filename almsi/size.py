@@ -12,21 +12,12 @@ from tqdm import tqdm
 from . import pareto
 from .cache import Cache
 from .evaluate import RunAborted, evaluate
+from .kits import bound_text
 from .optimize import make_optimizer
 
 
 def figure_text(value):
     return f"{value:.4g}"
-
-
-def bound_text(low, high):
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if low is not None:
-        return f">= {low:g}"
-    if high is not None:
-        return f"<= {high:g}"
-    return "minimised"
 
 
 def label(number):
@@ -58,7 +49,7 @@ def corner_rows(spec, measured):
         met = "" if target is None else ("yes" if measured.meets(spec, target) else "no")
         rows.append({
             "figure": figure,
-            "bound": bound_text(low, high),
+            "bound": bound_text(low, high, "minimised"),
             "row": target.row if target else "",
             **{name: figure_text(measured.table[name][figure]) for name in (corner.name for corner in spec.corners)},
             "worst": figure_text(value),

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from almsi import corners
-from almsi.kits import corner_header, load_corners, row_bound
+from almsi.kits import bound_text, corner_header, load_corners, row_bound
 from almsi.ngspice import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -290,16 +290,6 @@ def pending_rows(path=PENDING):
 
 # REPORT
 
-def bound_text(low, high):
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if low is not None:
-        return f">= {low:g}"
-    if high is not None:
-        return f"<= {high:g}"
-    return "level"
-
-
 def table(results, command, commit):
     names = [line[0] for line in LINES]
     out = [
@@ -320,7 +310,7 @@ def table(results, command, commit):
             continue
         value, corner, iin = picked
         shown_unit = f" {unit}" if unit else ""
-        out.append(f"| {name} | {text} | {bound_text(low, high)}{shown_unit} | {value:.3f} | {corner}, {iin:+d} uA | {'no' if name in bad else 'yes'} |")
+        out.append(f"| {name} | {text} | {bound_text(low, high, 'level')}{shown_unit} | {value:.3f} | {corner}, {iin:+d} uA | {'no' if name in bad else 'yes'} |")
 
     out += ["", "## Every point", "", "| Corner | iin (uA) | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     for corner, iin, result in results:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from almsi.kits import Corner, KitError, available_kits, corner_header, get_kit, load_corners, load_rows, row_bound
+from almsi.kits import Corner, KitError, available_kits, bound_text, corner_header, get_kit, load_corners, load_rows, row_bound
 from almsi.ngspice import run_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -172,3 +172,10 @@ def test_passive_corners_move_the_mim_and_the_resistor(tmp_path):
     assert low["cmim"] < 0.95 * typical["cmim"]
     assert high["rbody"] > 1.05 * typical["rbody"]
     assert low["rbody"] < 0.95 * typical["rbody"]
+
+
+def test_bound_text_names_each_side():
+    assert bound_text(0.05, 0.25, "level") == "0.05 to 0.25"
+    assert bound_text(0.05, None, "level") == ">= 0.05"
+    assert bound_text(None, 0.25, "level") == "<= 0.25"
+    assert bound_text(None, None, "minimised") == "minimised"
