@@ -10,9 +10,11 @@ import numpy as np
 FOLDER = Path(__file__).resolve().parent
 ROOT = FOLDER.parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(FOLDER.parent))
 
 from almsi.kits import load_corners  # noqa: E402
 from benches import error, held, settle, thd, zout  # noqa: E402
+from thinning import thin  # noqa: E402
 
 COMMAND = "python3 tests/cases/held_tt/record.py"
 CONFIG = "signoff/si_cell.toml"
@@ -49,39 +51,6 @@ AGREEMENT = {
 
 
 # THINNING
-
-def chord_holds(table, tolerance, start, stop):
-    time, values = table[:, 0], table[:, 1:]
-    between = slice(start + 1, stop)
-    weight = (time[between] - time[start]) / (time[stop] - time[start])
-    line = values[start] + weight[:, None] * (values[stop] - values[start])
-    return bool(np.all(np.abs(line - values[between]) <= tolerance[between]))
-
-
-def thin(table, tolerance):
-    """Rows to keep so that linear interpolation between them gives every dropped row within the tolerance."""
-    last = len(table) - 1
-    kept = [0]
-    start = 0
-    while start < last:
-        # Double the reach while the chord holds, then bisect back to the last reach that holds.
-        good, bad = start + 1, None
-        while good < last:
-            probe = min(start + 2 * (good - start), last)
-            if not chord_holds(table, tolerance, start, probe):
-                bad = probe
-                break
-            good = probe
-        while bad is not None and bad - good > 1:
-            middle = (good + bad) // 2
-            if chord_holds(table, tolerance, start, middle):
-                good = middle
-            else:
-                bad = middle
-        kept.append(good)
-        start = good
-    return kept
-
 
 def tolerances(table, names, vdd):
     """Tolerance of every value in the table, rows by columns; infinite for i(vout) outside the windows."""

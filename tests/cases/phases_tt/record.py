@@ -8,10 +8,12 @@ import numpy as np
 FOLDER = Path(__file__).resolve().parent
 ROOT = FOLDER.parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(FOLDER.parent))
 
 from almsi.kits import load_corners  # noqa: E402
 from almsi.ngspice import bench_deck, run_deck  # noqa: E402
 from benches import phases  # noqa: E402
+from thinning import thin  # noqa: E402
 
 COMMAND = "python3 tests/cases/phases_tt/record.py"
 LIMITS = ROOT / "signoff" / "si_cell.limits.toml"
@@ -21,41 +23,6 @@ INPUTS = ("benches/phases.sp", "cells/si_cell.spice", "signoff/si_cell.limits.to
 TOLERANCE_V = 0.1e-3          # a dropped row lies this close to the line through its kept neighbours
 AGREEMENT_NS = 0.5e-3         # largest change of any gap that thinning may cause
 TIMEOUT_S = 600
-
-
-# THINNING
-
-def chord_holds(table, start, stop, tolerance):
-    time, values = table[:, 0], table[:, 1:]
-    between = slice(start + 1, stop)
-    weight = (time[between] - time[start]) / (time[stop] - time[start])
-    line = values[start] + weight[:, None] * (values[stop] - values[start])
-    return bool(np.all(np.abs(line - values[between]) <= tolerance))
-
-
-def thin(table, tolerance):
-    """Rows to keep so that linear interpolation between them gives every dropped row to within the tolerance."""
-    last = len(table) - 1
-    kept = [0]
-    start = 0
-    while start < last:
-        # Double the reach while the chord holds, then bisect back to the last reach that holds.
-        good, bad = start + 1, None
-        while good < last:
-            probe = min(start + 2 * (good - start), last)
-            if not chord_holds(table, start, probe, tolerance):
-                bad = probe
-                break
-            good = probe
-        while bad is not None and bad - good > 1:
-            middle = (good + bad) // 2
-            if chord_holds(table, start, middle, tolerance):
-                good = middle
-            else:
-                bad = middle
-        kept.append(good)
-        start = good
-    return kept
 
 
 # PROVENANCE
@@ -129,7 +96,7 @@ def main():
         lines = source.read_text().splitlines()
 
     table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    kept = thin(table, TOLERANCE_V)
+    kept = thin(table, np.full((len(table), table.shape[1] - 1), TOLERANCE_V))
     recorded = FOLDER / "phases.txt"
     recorded.write_text("\n".join([lines[0], *(lines[1 + index] for index in kept)]) + "\n")
 
