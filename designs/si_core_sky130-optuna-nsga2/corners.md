@@ -11,8 +11,8 @@ Made by `almsi size specs/si_core_sky130.yaml --seed 1 --optimizer optuna-nsga2`
 | op.m2_margin | >= 0 | error | 0.9014 | 0.7905 | 1.012 | 0.7728 | 1.027 | 1.04 | 0.7728 | fs_hot | yes |
 | op.a1_cascode_margin | >= 0 | settle | 0.3375 | 0.2165 | 0.3437 | 0.3139 | 0.5076 | 0.4265 | 0.2165 | ss_hot | yes |
 | op.a1_swing_margin | >= 0 | settle | 0.2586 | 0.168 | 0.08793 | 0.3248 | 0.3476 | 0.05461 | 0.05461 | sf_cold | yes |
-| op.k | >= 1.5 | settle | 3.851 | 3.229 | 4.256 | 3.116 | 4.66 | 4.251 | 3.116 | fs_hot | yes |
-| op.k_loop | >= 1 | settle | 1.607 | 1.607 | 1.564 | 1.828 | 1.616 | 1.396 | 1.396 | sf_cold | yes |
-| op.tau | <= 8 | settle | 5.192 | 6.252 | 4.025 | 7.681 | 4.392 | 3.797 | 7.681 | fs_hot | yes |
+| op.k | >= 1.5 | settle | 3.844 | 3.224 | 4.249 | 3.111 | 4.652 | 4.245 | 3.111 | fs_hot | yes |
+| op.k_loop | >= 1 | settle | 1.6 | 1.601 | 1.556 | 1.822 | 1.609 | 1.386 | 1.386 | sf_cold | yes |
+| op.tau | <= 8 | settle | 5.166 | 6.222 | 4.007 | 7.647 | 4.371 | 3.783 | 7.647 | fs_hot | yes |
 | op.idd | <= 400 | idd | 212.6 | 211.9 | 207.9 | 215.1 | 211.8 | 207.4 | 215.1 | fs_hot | yes |
-| noise.sampled_na | minimised |  | 271 | 255.7 | 228 | 281.5 | 283.2 | 223.2 | 283.2 | ff_cold |  |
+| noise.sampled_na | minimised |  | 271.7 | 256.3 | 228.6 | 282.1 | 283.9 | 223.8 | 283.9 | ff_cold |  |

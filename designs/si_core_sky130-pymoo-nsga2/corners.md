@@ -11,8 +11,8 @@ Made by `almsi size specs/si_core_sky130.yaml --seed 1 --optimizer pymoo-nsga2` 
 | op.m2_margin | >= 0 | error | 0.9013 | 0.7903 | 1.012 | 0.7723 | 1.027 | 1.04 | 0.7723 | fs_hot | yes |
 | op.a1_cascode_margin | >= 0 | settle | 0.3861 | 0.273 | 0.389 | 0.3082 | 0.5455 | 0.4675 | 0.273 | ss_hot | yes |
 | op.a1_swing_margin | >= 0 | settle | 0.3066 | 0.2241 | 0.129 | 0.3082 | 0.3846 | 0.09393 | 0.09393 | sf_cold | yes |
-| op.k | >= 1.5 | settle | 4.391 | 3.591 | 4.456 | 3.459 | 5.383 | 4.444 | 3.459 | fs_hot | yes |
-| op.k_loop | >= 1 | settle | 1.829 | 1.795 | 1.875 | 2.002 | 1.853 | 1.889 | 1.795 | ss_hot | yes |
-| op.tau | <= 8 | settle | 5.54 | 6.515 | 4.59 | 7.769 | 4.579 | 4.336 | 7.769 | fs_hot | yes |
+| op.k | >= 1.5 | settle | 4.386 | 3.588 | 4.452 | 3.456 | 5.377 | 4.44 | 3.456 | fs_hot | yes |
+| op.k_loop | >= 1 | settle | 1.825 | 1.791 | 1.872 | 1.998 | 1.849 | 1.886 | 1.791 | ss_hot | yes |
+| op.tau | <= 8 | settle | 5.526 | 6.5 | 4.578 | 7.751 | 4.567 | 4.326 | 7.751 | fs_hot | yes |
 | op.idd | <= 400 | idd | 212.6 | 211.9 | 207.8 | 215.1 | 211.8 | 207.3 | 215.1 | fs_hot | yes |
-| noise.sampled_na | minimised |  | 291.2 | 269.6 | 228.6 | 314.1 | 310.1 | 219.8 | 314.1 | fs_hot |  |
+| noise.sampled_na | minimised |  | 291.6 | 269.9 | 228.9 | 314.4 | 310.5 | 220 | 314.4 | fs_hot |  |

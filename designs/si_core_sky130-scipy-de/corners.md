@@ -11,8 +11,8 @@ Made by `almsi size specs/si_core_sky130.yaml --seed 1 --optimizer scipy-de` wit
 | op.m2_margin | >= 0 | error | 0.901 | 0.7899 | 1.012 | 0.7719 | 1.027 | 1.039 | 0.7719 | fs_hot | yes |
 | op.a1_cascode_margin | >= 0 | settle | 0.4584 | 0.3541 | 0.4569 | 0.3264 | 0.6082 | 0.5281 | 0.3264 | fs_hot | yes |
 | op.a1_swing_margin | >= 0 | settle | 0.3507 | 0.2749 | 0.167 | 0.3264 | 0.4205 | 0.1302 | 0.1302 | sf_cold | yes |
-| op.k | >= 1.5 | settle | 4.508 | 3.619 | 4.278 | 3.476 | 5.565 | 4.27 | 3.476 | fs_hot | yes |
-| op.k_loop | >= 1 | settle | 1.767 | 1.737 | 1.767 | 2.005 | 1.764 | 1.785 | 1.737 | ss_hot | yes |
-| op.tau | <= 8 | settle | 5.559 | 6.605 | 4.588 | 7.919 | 4.541 | 4.318 | 7.919 | fs_hot | yes |
+| op.k | >= 1.5 | settle | 4.505 | 3.617 | 4.276 | 3.474 | 5.562 | 4.269 | 3.474 | fs_hot | yes |
+| op.k_loop | >= 1 | settle | 1.765 | 1.735 | 1.765 | 2.003 | 1.762 | 1.783 | 1.735 | ss_hot | yes |
+| op.tau | <= 8 | settle | 5.552 | 6.597 | 4.582 | 7.909 | 4.535 | 4.313 | 7.909 | fs_hot | yes |
 | op.idd | <= 400 | idd | 212.6 | 212 | 207.9 | 215.1 | 211.8 | 207.4 | 215.1 | fs_hot | yes |
-| noise.sampled_na | minimised |  | 287.2 | 266 | 227.4 | 306.6 | 307.1 | 219.6 | 307.1 | ff_cold |  |
+| noise.sampled_na | minimised |  | 287.4 | 266.1 | 227.5 | 306.8 | 307.3 | 219.7 | 307.3 | ff_cold |  |
