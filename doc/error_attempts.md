@@ -75,6 +75,21 @@ We tried two changes on the schematic with `benches.op` and this probe deck. Nei
 
 A longer cascode adds drain capacitance at `x` and breaks K, and a longer J does little while its cascode has no headroom. The output conductance therefore needs headroom for J's cascode: a higher x-node voltage in the sample phase, or a regulated cascode. This is the headroom lever of the noise work, and `almsi:stretch:zout` keeps the figure.
 
+## With wire resistance
+
+Signoff runs the benches on the netlist extracted with `parasitics = "c"`. We ran the error bench once on a copy of commit 26b3ae4 with `parasitics = "rc"` added to the `si_cell` entry of the signoff configuration, built with `make netlists layout`. Each corner was run as `taskset -c 0,1 signoff sim signoff/si_cell.toml error --corner C --samples 0 -j 2`. The runs were not kept.
+
+| Corner | Error on "rc" (% FS) | Error on "c" (% FS), from the table of the final design |
+|---|---|---|
+| tt | 0.254 | 0.282 |
+| ss_hot | 0.315 | 0.327 |
+| ss_cold | 0.413 | 0.365 |
+| fs_hot | 0.235 | 0.269 |
+| ff_cold | 0.227 | 0.231 |
+| sf_cold | 0.562 | 0.465 |
+
+At sf_cold the wire resistance takes the error past the 0.5 % row. There the offset moves from -61 to -115 nA, and the gain error from -0.709 to -0.752 %. `signoff/pending` lists this as `almsi:extraction:rc_error`. The extracted netlist has 4477 wire resistors, and one corner takes about 18 minutes on two cores, so signoff cannot run every bench on "rc" within CI's budget (`almsi:extraction:rc`).
+
 ## Bench repairs
 
 The attempt tables below were read by the first version of the error bench, which took each run's last period. In that period the bench had already copied the x-node voltage for the next run, so every level but the last -25 uA run was read with the output at the cell's own x-node voltage, and the output conductance hardly entered. Those decks also used the trapezoidal rule, under which the current of the ideal output source alternated by about 3 uA from one time point to the next in the hold phase. The repaired error bench (commit 03875e1) reads the second-last period of each run and uses Gear integration. For the final design it gives 0.23 to 0.46 % FS in place of 0.08 to 0.17 %. The attempt tables keep their old figures, so they compare the attempts with each other, not with the row.
