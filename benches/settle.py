@@ -19,6 +19,7 @@ from pathlib import Path
 from benches.held import FULL_SCALE_UA, HeldError, corner_vdd, held_ua, level_ua, periods, read_waves, setting
 
 BAND = 250e-6                 # of full scale
+BAND_NA = BAND * FULL_SCALE_UA * 1e3
 STEP_UA = 90.0                # a change of level at least this large is a full-scale step
 SAME_UA = 1e-3
 RUN = 3                       # periods at one level from a step on, at least
@@ -74,8 +75,7 @@ def settle_time(pairs, band_na):
 
 
 def figures(found):
-    band_na = BAND * FULL_SCALE_UA * 1e3
-    settle = {direction: settle_time(found[direction], band_na)[0] for direction in DIRECTIONS}
+    settle = {direction: settle_time(found[direction], BAND_NA)[0] for direction in DIRECTIONS}
     residual = {direction: max(error for length, error in found[direction] if FULL_NS <= length < FULL_NS + 1)
                 / (FULL_SCALE_UA * 1e3) * 1e6 for direction in DIRECTIONS}
     return settle, residual
@@ -91,7 +91,7 @@ def main():
         raise SystemExit(f"settle: {error}")
     for direction in DIRECTIONS:
         steps = ", ".join(f"{length:.1f} ns {error:.2f} nA" for length, error in sorted(found[direction]))
-        time, bound = settle_time(found[direction], BAND * FULL_SCALE_UA * 1e3)
+        time, bound = settle_time(found[direction], BAND_NA)
         state = f"not settled after the longest phase, so at least {time:.4g} ns" if bound else f"settled at {time:.4g} ns"
         print(f"* step {direction}: {steps}; {state}")
     print(f"settle_ns = {max(settle.values()):.6g}")
