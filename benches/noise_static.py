@@ -4,7 +4,8 @@ import math
 import re
 import sys
 
-from almsi.kits import load_corners
+from almsi import noise
+from almsi.kits import corner_header, load_corners
 from almsi.ngspice import SimulationError, run_deck
 from benches import op
 
@@ -119,6 +120,14 @@ def measure(corner, netlist, folder, kit, timeout_s):
     point = op.run_point(corner, 0, folder, netlist, timeout_s)
     gate_v = math.sqrt(total)
     return [{"gate_uv": gate_v * 1e6, "sampled_na": gate_v * point["gm"] * 1e-3 * 1e9, "gm": point["gm"]}]
+
+
+def held(corner, netlist, folder, kit, timeout_s):
+    """Held noise at iin = 0 from both states, every device counted, and its SNR for the 50 uA sine."""
+    if kit != op.KIT:
+        raise SimulationError(f"the held-noise estimate is drawn for {op.KIT}, not {kit}")
+    result = noise.estimate(corner_header(kit, corner), netlist, folder, corner.name, timeout_s=timeout_s)
+    return [{"held_na": result.held_na(), "snr_db": result.snr_db()}]
 
 
 def report(corner_name, total, groups, flicker):

@@ -1,0 +1,282 @@
+import math
+
+import numpy as np
+import pytest
+
+from almsi import noise
+from almsi.kits import corner_header, load_corners
+from almsi.ngspice import SimulationError
+from benches import op
+
+CELL = """* two-level cell
+.subckt inner a b g s
+xn1 a g b s sky130_fd_pr__nfet_01v8 w=1 l=1
+xn2 b g a s sky130_fd_pr__nfet_01v8
++ w=1 l=1
+c1 a b 1f
+.ends inner
+.subckt si_cell vdd vss clk ibias iin iout
+xcore vdd mid clk vss inner
+xp mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+rload mid iout 1k
+xcap mid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends si_cell
+"""
+
+
+# NETLIST
+
+def test_flatten_maps_ports_and_keeps_inner_nets():
+    devices = {device.path: device for device in noise.flatten(CELL)}
+    assert set(devices) == {"xdut.xcore.xn1", "xdut.xcore.xn2", "xdut.xp", "xdut.rload"}
+    assert devices["xdut.xcore.xn1"].nets == ("vdd", "clk", "xdut.mid", "vss")
+    assert devices["xdut.xcore.xn2"].nets == ("xdut.mid", "clk", "vdd", "vss")
+    assert devices["xdut.rload"].nets == ("xdut.mid", "iout")
+
+
+def test_parallel_devices_group_whatever_their_drain_and_source_order():
+    groups = noise.grouped(noise.flatten(CELL))
+    sizes = {group.name: len(group.devices) for group in groups}
+    assert sizes == {"xn1": 2, "xp": 1, "rload": 1}
+
+
+def test_units_in_series_are_groups_of_their_own():
+    text = CELL.replace("xp mid clk vdd vdd", "xp_0 mid clk top vdd sky130_fd_pr__pfet_01v8 w=2 l=1\nxp_1 top clk vdd vdd")
+    names = sorted(group.name for group in noise.grouped(noise.flatten(text)))
+    assert names == ["rload", "xn1", "xp_0", "xp_1"]
+
+
+def test_extracted_spelling_takes_the_schematic_names():
+    extracted = CELL.replace("xcore vdd mid clk vss inner", "X0 vdd clk mid vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+                             "X1 mid clk vdd vss sky130_fd_pr__nfet_01v8 w=1 l=1")
+    names = noise.names_of(CELL)
+    groups = noise.grouped(noise.flatten(extracted), names)
+    assert sorted(group.name for group in groups) == ["rload", "xn1", "xp"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (CELL.replace(".subckt si_cell", ".subckt other"), "no .subckt si_cell"),
+    (CELL.replace("vdd vss clk ibias iin iout\n", "vdd vss clk ibias iin\n"), "ports"),
+    (CELL.replace("rload mid iout 1k", "vbad mid iout 0"), "element kind"),
+    (CELL.replace("sky130_fd_pr__cap_mim_m3_1", "nokit_cap"), "no noise model"),
+    (CELL.replace("xcore vdd mid clk vss inner", "xcore vdd mid inner"), "gives 2 nets"),
+    ("+ w=1\n" + CELL, "continuation"),
+    (CELL + "rstray a b 1\n", "outside a subcircuit"),
+])
+def test_a_netlist_that_cannot_be_read_fails(text, message):
+    with pytest.raises(SimulationError, match=message):
+        noise.flatten(text)
+
+
+def test_labelled_net_missing_fails():
+    with pytest.raises(SimulationError, match="xcore_gate"):
+        noise.labelled(noise.flatten(CELL), "gate")
+
+
+# CONTRIBUTIONS
+
+@pytest.mark.parametrize("name, found", [
+    ("onoise.m.xdut.xcore.xm1_0.msky130_fd_pr__pfet_01v8.id", ("xdut.xcore.xm1_0", "thermal")),
+    ("onoise.m.xdut.x14.msky130_fd_pr__nfet_01v8.1overf", ("xdut.x14", "flicker")),
+    ("onoise.m.xdut.x14.msky130_fd_pr__nfet_01v8.rbpb", ("xdut.x14", "thermal")),
+    ("onoise.m.xdut.x14.msky130_fd_pr__nfet_01v8", None),
+    ("onoise_r.xdut.rload_thermal", ("xdut.rload", "thermal")),
+    ("onoise_r.xdut.xr2.x0.rend1_1overf", ("xdut.xr2.x0.rend1", "flicker")),
+    ("onoise_r.xdut.rload", None),
+])
+def test_contribution_names(name, found):
+    assert noise.contribution(name) == found
+
+
+@pytest.mark.parametrize("name", ["onoise.m.xdut.x14.msky130_fd_pr__nfet_01v8.gidl", "onoise.d.xdut.d1", "onoise_q1"])
+def test_an_unnamed_contribution_fails(name):
+    with pytest.raises(SimulationError, match="unread"):
+        noise.contribution(name)
+
+
+def spectrum_file(path, columns, rows=12):
+    frequency = np.geomspace(1e3, 1e9, rows)
+    names = ["frequency", *columns]
+    lines = [" ".join(names)]
+    for index, f in enumerate(frequency):
+        lines.append(" ".join(f"{value:.6e}" for value in [f, *(columns[name][index] for name in columns)]))
+    path.write_text("\n".join(lines) + "\n")
+    return frequency
+
+
+def test_spectra_add_each_group_and_part(tmp_path):
+    groups = noise.grouped(noise.flatten(CELL))
+    ones = np.ones(12)
+    columns = {
+        "onoise_spectrum": 3 * ones,
+        "onoise.m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8.id": ones,
+        "onoise.m.xdut.xcore.xn2.msky130_fd_pr__nfet_01v8.id": 2 * ones,
+        "onoise.m.xdut.xcore.xn2.msky130_fd_pr__nfet_01v8.1overf": 0.5 * ones,
+        "onoise.m.xdut.xp.msky130_fd_pr__pfet_01v8.id": ones,
+        "onoise_r.xdut.rload_thermal": ones,
+        "onoise_r.xdut.rload": ones,
+    }
+    spectrum_file(tmp_path / "noise.txt", columns)
+    _, total, thermal, flicker, unread = noise.spectra(tmp_path / "noise.txt", groups)
+    assert unread == []
+    index = {group.name: position for position, group in enumerate(groups)}
+    assert thermal[index["xn1"]][0] == pytest.approx(5.0)
+    assert flicker[index["xn1"]][0] == pytest.approx(0.25)
+    assert total[0] == pytest.approx(9.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"onoise.m.xdut.xq.msky130_fd_pr__nfet_01v8.id": 1.0}, "belongs to no device"),
+    ({"onoise_spectrum": 0.0}, "empty"),
+    ({"onoise.m.xdut.xp.msky130_fd_pr__pfet_01v8.id": None}, "no noise of xp"),
+])
+def test_spectra_of_a_bad_run_fail(tmp_path, change, message):
+    groups = noise.grouped(noise.flatten(CELL))
+    columns = {
+        "onoise_spectrum": np.ones(12),
+        "onoise.m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8.id": np.ones(12),
+        "onoise.m.xdut.xp.msky130_fd_pr__pfet_01v8.id": np.ones(12),
+        "onoise_r.xdut.rload_thermal": np.ones(12),
+    }
+    for name, value in change.items():
+        if value is None:
+            columns.pop(name)
+        else:
+            columns[name] = np.full(12, value)
+    spectrum_file(tmp_path / "noise.txt", columns)
+    with pytest.raises(SimulationError, match=message):
+        noise.spectra(tmp_path / "noise.txt", groups)
+
+
+def test_nan_channel_noise_is_listed_for_its_device(tmp_path):
+    groups = noise.grouped(noise.flatten(CELL))
+    columns = {
+        "onoise_spectrum": np.ones(12),
+        "onoise.m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8.id": np.full(12, np.nan),
+        "onoise.m.xdut.xp.msky130_fd_pr__pfet_01v8.id": np.ones(12),
+        "onoise_r.xdut.rload_thermal": np.ones(12),
+    }
+    spectrum_file(tmp_path / "noise.txt", columns)
+    *_, unread = noise.spectra(tmp_path / "noise.txt", groups)
+    assert [path for _, path in unread] == ["xdut.xcore.xn1"]
+    columns["onoise.m.xdut.xp.msky130_fd_pr__pfet_01v8.1overf"] = np.full(12, np.nan)
+    spectrum_file(tmp_path / "noise.txt", columns)
+    with pytest.raises(SimulationError, match="not finite"):
+        noise.spectra(tmp_path / "noise.txt", groups)
+
+
+@pytest.mark.parametrize("vds, fails", [(0.0, False), (-0.00099, False), (0.00101, True), (-0.00101, True)])
+def test_substitute_only_at_zero_drain_source_voltage(vds, fails):
+    devices = noise.flatten(CELL)
+    point = {"gds0": -2e-3, "vds0": vds}
+    if fails:
+        with pytest.raises(SimulationError, match="vds"):
+            noise.channel_substitute(devices[0].path, devices, point, 27)
+    else:
+        density = noise.channel_substitute(devices[0].path, devices, point, 27)
+        assert density == pytest.approx(4 * 1.380649e-23 * 300.15 * 2e-3, rel=1e-12)
+
+
+def test_substitute_without_an_operating_point_fails():
+    devices = noise.flatten(CELL)
+    with pytest.raises(SimulationError, match="no operating point"):
+        noise.channel_substitute(devices[1].path, devices, {"gds0": 1e-3, "vds0": 0.0}, 27)
+
+
+@pytest.mark.parametrize("header, found", [(".temp 85\n", 85.0), ("* x\n.TEMP -40\n", -40.0), ("* none\n", None),
+                                           (".temp 27\n.temp 85\n", None)])
+def test_temperature_of_the_header(header, found):
+    if found is None:
+        with pytest.raises(SimulationError, match="temp"):
+            noise.temperature_of(header)
+    else:
+        assert noise.temperature_of(header) == found
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    with pytest.raises(SimulationError, match="no such file"):
+        noise.read_columns(tmp_path / "none.txt")
+    (tmp_path / "bad.txt").write_text("frequency onoise_spectrum\n1e3 x\n")
+    with pytest.raises(SimulationError, match="not numbers"):
+        noise.read_columns(tmp_path / "bad.txt")
+    (tmp_path / "short.txt").write_text("frequency onoise_spectrum\n1e3\n")
+    with pytest.raises(SimulationError, match="header"):
+        noise.read_columns(tmp_path / "short.txt")
+
+
+# HELD NOISE BY HAND
+
+def test_white_noise_sampled_and_held_by_hand():
+    """Flat density and flat transfers: the hold term is s b^2 / (2 T) for the boxcar, and the cross term vanishes
+    because the window lies DELAY_S past the sample, more than half its length."""
+    frequency = noise.frequency_grid()
+    density, a, b, gate_gain = 1e-24, 2e3, 0.7, -4e-4
+    parts = noise.held_parts(frequency, np.full(len(frequency), density * a ** 2), np.full(len(frequency), density * b ** 2),
+                             np.full(len(frequency), a, dtype=complex), np.full(len(frequency), b, dtype=complex), gate_gain)
+    assert parts["sampled"] == pytest.approx(density * (a * gate_gain) ** 2 * (frequency[-1] - frequency[0]), rel=1e-6)
+    assert parts["hold"] == pytest.approx(density * b ** 2 / (2 * noise.WINDOW_S), rel=0.01)
+    assert parts["held"] == pytest.approx(parts["sampled"] + parts["hold"], rel=0.01)
+
+
+@pytest.mark.parametrize("sign, low", [(-1, True), (1, False)])
+def test_slow_noise_cancels_only_with_the_opposite_sign(sign, low):
+    """A current that the cell samples and then subtracts cancels below the clock; with the sign flipped it doubles."""
+    frequency = noise.frequency_grid()
+    density = np.where(frequency < 100e3, 1e-22, 0.0)
+    gate_gain, a = -4e-4, 2e3
+    b = sign * gate_gain * a
+    parts = noise.held_parts(frequency, density * a ** 2, density * b ** 2, np.full(len(frequency), a, dtype=complex),
+                             np.full(len(frequency), b, dtype=complex), gate_gain)
+    ratio = parts["held"] / parts["sampled"]
+    assert (ratio < 0.01) if low else (ratio > 3.9)
+
+
+def test_sine_levels_average_a_square_law_exactly():
+    levels = noise.sine_levels()
+    peak = noise.SIGNAL_PEAK_A * 1e6
+    assert np.mean([level ** 2 for level in levels]) == pytest.approx(peak ** 2 / 2, rel=1e-6)
+    assert np.mean([level ** 4 for level in levels]) == pytest.approx(3 * peak ** 4 / 8, rel=1e-6)
+
+
+# ON THE SCHEMATIC
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    corner = next(corner for corner in load_corners(op.CONFIGURATION) if corner.name == "tt")
+    return noise.estimate(corner_header(op.KIT, corner), op.NETLIST, tmp_path_factory.mktemp("estimate"), "tt")
+
+
+@pytest.mark.parametrize("name", ["xm1", "xj", "xjc", "xa1pa", "xa1na", "xmbr", "xm2"])
+def test_both_states_see_one_current_of_each_analog_device(typical, name):
+    """The injected current stands for the device's noise: its density read at the gate in the sample state and at
+    the output in the hold state is the same."""
+    index = next(position for position, group in enumerate(typical.groups) if group.name == name)
+    band = typical.frequency < 100e6
+    sample = typical.gate_psd["thermal"][index] / np.abs(typical.sample_gains[index]) ** 2
+    hold = typical.output_psd["thermal"][index] / np.abs(typical.hold_gains[index]) ** 2
+    assert np.max(np.abs(hold[band] / sample[band] - 1)) < 0.01
+
+
+def test_current_source_noise_cancels_at_low_frequency(typical):
+    index = next(position for position, group in enumerate(typical.groups) if group.name == "xj")
+    sampled = typical.gate_gain * typical.sample_gains[index][0]
+    assert abs(sampled + typical.hold_gains[index][0]) < 0.01 * abs(sampled)
+
+
+def test_device_table_adds_up(typical):
+    total = typical.held_variance()
+    assert total == pytest.approx(typical.held_variance("thermal") + typical.held_variance("flicker"), rel=1e-12)
+    lines = noise.table(typical).splitlines()
+    shares = [float(line.split("|")[6].strip().rstrip("%")) for line in lines[3:]]
+    assert sum(shares) == pytest.approx(100, abs=0.5)
+    assert typical.signal_gain == pytest.approx(-1, abs=0.01)
+
+
+def test_sizing_measure_is_the_estimate(typical, tmp_path):
+    from benches import noise_static
+    corner = next(corner for corner in load_corners(op.CONFIGURATION) if corner.name == "tt")
+    [figures] = noise_static.held(corner, op.NETLIST, tmp_path, op.KIT, 600)
+    assert figures["held_na"] == pytest.approx(typical.held_na(), rel=1e-12)
+    assert figures["snr_db"] == pytest.approx(typical.snr_db(), rel=1e-12)
+    with pytest.raises(SimulationError, match="nokit"):
+        noise_static.held(corner, op.NETLIST, tmp_path, "nokit", 600)
