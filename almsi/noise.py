@@ -627,3 +627,31 @@ def table(result, least_share=0.001):
     if result.substituted:
         lines.append(f"4kT gds in place of nan channel noise: {', '.join(result.substituted)}")
     return "\n".join(lines)
+
+
+def main(argv=None):
+    import argparse
+
+    from almsi.kits import corner_header, load_corners
+
+    parser = argparse.ArgumentParser(prog="python3 -m almsi.noise", description="held noise of si_cell at each corner")
+    parser.add_argument("corners", nargs="*", default=["tt"])
+    parser.add_argument("--netlist", default="cells/si_cell.spice")
+    parser.add_argument("--configuration", default="signoff/si_cell.toml")
+    parser.add_argument("--work", default="build/noise")
+    parser.add_argument("--sine", action="store_true", help="average over the levels of the 50 uA sine")
+    args = parser.parse_args(argv)
+    known = {corner.name: corner for corner in load_corners(args.configuration)}
+    for name in args.corners:
+        if name not in known:
+            raise SystemExit(f"unknown corner {name}; {args.configuration} has {' '.join(known)}")
+    for name in args.corners:
+        header = corner_header(KIT, known[name])
+        work = Path(args.work) / name
+        result = (sine_average if args.sine else estimate)(header, args.netlist, work, name)
+        print(table(result))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -280,3 +280,8 @@ def test_sizing_measure_is_the_estimate(typical, tmp_path):
     assert figures["snr_db"] == pytest.approx(typical.snr_db(), rel=1e-12)
     with pytest.raises(SimulationError, match="nokit"):
         noise_static.held(corner, op.NETLIST, tmp_path, "nokit", 600)
+
+
+def test_command_refuses_an_unknown_corner(tmp_path):
+    with pytest.raises(SystemExit, match="unknown corner nocorner"):
+        noise.main(["nocorner", "--configuration", str(op.CONFIGURATION), "--work", str(tmp_path)])

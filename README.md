@@ -70,8 +70,11 @@ The corners are built exactly as signoff builds them, passive corners included, 
 | `zout` | 0 uA held with the output at the x-node voltages of -50 and +50 uA | `zout_mohm` |
 | `phases` | clock only | the four gaps of the switching sequence |
 | `supply` | full-scale input | `idd_ua` |
+| `snr` | 50 uA-peak sine, 13 periods in 256 samples, with seeded device noise (a command bench, `python3 -m benches.snr`) | `snr_db`, `noise_na` (rms of one held sample), `snr_sigma_db` (the interval that 256 samples allow), and the held-noise estimate beside them |
 
 The settle bench reads the held output current and not the supply current. In probe decks at tt with a 1 us sample phase after a full-scale step, the supply current drifted by 10.4 uA from 80 ns to the end of the phase on the extracted cell, and by 8.5 uA on the schematic. There the gate, `x` and the drain of M1 moved by less than 4 uV, and no transistor's drain current changed by more than 0.13 uA. An edge of a source that the cell did not use moved the drift away in one step, so the supply current cannot show a 25 nA band.
+
+Devices make no noise in `.tran`, and ngspice-45's `trnoise` ignores the seed, so the snr bench uses a deterministic equivalent of `trnoise`. `almsi.noise` first estimates the held noise from `.noise` and `.ac` in the sample and the hold state, every device counted, with the correlation of the two parts of each device (`python3 -m almsi.noise tt --sine` prints it with each device's share). For every device group of 1% or more, `almsi.noisesrc` then fits a white and a 1/f part to its noise current, and numpy writes the waveform from a generator seeded by the run seed, the corner, the group and the mismatch sample. ngspice's XSPICE `filesource` plays the waveforms across the groups' drain and source, and the rest is lumped at `x`. The bench fails when the sources give more than 20% more or less than `.noise`. `doc/noise.md` gives the method, the held static case and the figures at the six corners.
 
 ## Tools
 
@@ -99,5 +102,5 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `layout/` | layout generators |
 | `benches/` | ngspice testbenches and their post-processing scripts |
 | `signoff/` | sign-off configurations, the copy of the locked limits, `pending` |
-| `doc/` | design review, the operating-point table and the performance page |
+| `doc/` | design review, the operating-point table, the performance page, the error attempts and the held noise |
 | `tests/` | pytest, with inputs written here in `tests/cases/` and the planted faults in `tests/faults/` |
