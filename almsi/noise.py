@@ -452,8 +452,23 @@ def current_density(state_psds, state_gains):
     return np.divide(numerator, denominator, out=np.zeros_like(numerator), where=denominator > 0)
 
 
+class HeldFigures:
+    """Figures of the held noise from the per-group parts."""
+
+    def held_variance(self, part="both"):
+        keys = ("thermal", "flicker") if part == "both" else (part,)
+        return sum(entry[key]["held"] for entry in self.parts for key in keys)
+
+    def held_na(self):
+        return math.sqrt(self.held_variance()) * 1e9
+
+    def snr_db(self):
+        signal = abs(self.signal_gain) * SIGNAL_PEAK_A / math.sqrt(2)
+        return 20 * math.log10(signal / math.sqrt(self.held_variance()))
+
+
 @dataclass
-class Estimate:
+class Estimate(HeldFigures):
     corner: str
     groups: list
     frequency: np.ndarray
@@ -467,17 +482,6 @@ class Estimate:
     x: str = "x"                     # the flat net of x
     parts: list = None
     substituted: list = field(default_factory=list)  # devices whose nan channel noise became 4kT gds
-
-    def held_variance(self, part="both"):
-        keys = ("thermal", "flicker") if part == "both" else (part,)
-        return sum(entry[key]["held"] for entry in self.parts for key in keys)
-
-    def held_na(self):
-        return math.sqrt(self.held_variance()) * 1e9
-
-    def snr_db(self):
-        signal = abs(self.signal_gain) * SIGNAL_PEAK_A / math.sqrt(2)
-        return 20 * math.log10(signal / math.sqrt(self.held_variance()))
 
     def gate_uv(self):
         return math.sqrt(integrate(self.frequency, self.sample_total)) * 1e6
@@ -551,7 +555,7 @@ def sine_levels(count=4):
 
 
 @dataclass
-class SineAverage:
+class SineAverage(HeldFigures):
     """Held noise averaged over the levels of the sine: each device's noise and reach depend on the level."""
     corner: str
     groups: list
@@ -561,17 +565,6 @@ class SineAverage:
     levels: list
     level_na: list
     substituted: list = field(default_factory=list)
-
-    def held_variance(self, part="both"):
-        keys = ("thermal", "flicker") if part == "both" else (part,)
-        return sum(entry[key]["held"] for entry in self.parts for key in keys)
-
-    def held_na(self):
-        return math.sqrt(self.held_variance()) * 1e9
-
-    def snr_db(self):
-        signal = abs(self.signal_gain) * SIGNAL_PEAK_A / math.sqrt(2)
-        return 20 * math.log10(signal / math.sqrt(self.held_variance()))
 
     def gate_uv(self):
         return math.sqrt(self.gate_variance) * 1e6

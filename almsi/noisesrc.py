@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from almsi import inputs
+
 FIT_TOLERANCE = 0.10              # largest relative error of either fitted part against its points
 MIN_EXPONENT = 0.3
 MAX_EXPONENT = 2.0
@@ -35,26 +37,15 @@ class Fit:
 # INPUT CHECKS
 
 def _number(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise SourceError(f"{name} must be a real number, got {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise SourceError(f"{name} must be finite, got {value!r}")
-    return value
+    return inputs.number(name, value, SourceError)
 
 
 def _positive(name, value):
-    value = _number(name, value)
-    if value <= 0:
-        raise SourceError(f"{name} must be positive, got {value!r}")
-    return value
+    return inputs.positive(name, value, SourceError)
 
 
 def _non_negative(name, value):
-    value = _number(name, value)
-    if value < 0:
-        raise SourceError(f"{name} must not be negative, got {value!r}")
-    return value
+    return inputs.non_negative(name, value, SourceError)
 
 
 def _whole(name, value, least):
@@ -179,15 +170,9 @@ def psd(fit, frequency, part="both"):
     """One-sided PSD of the fit (A^2/Hz) at frequency, which must be positive."""
     fit = _fit(fit)
     part = _part(part)
-    try:
-        frequency = np.asarray(frequency)
-    except (TypeError, ValueError) as error:
-        raise SourceError(f"frequency is not an array of numbers: {error}") from None
-    if frequency.dtype.kind not in "iuf":
-        raise SourceError(f"frequency must hold real numbers, got {frequency.dtype} values")
-    frequency = frequency.astype(float)
-    if not np.all(np.isfinite(frequency) & (frequency > 0)):
-        raise SourceError("frequency must be positive and finite at every point")
+    frequency = _array("frequency", frequency)
+    if not np.all(frequency > 0):
+        raise SourceError("frequency must be positive at every point")
 
     thermal = np.full_like(frequency, fit.white)
     flicker = fit.flicker * frequency ** -fit.exponent
