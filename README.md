@@ -29,7 +29,7 @@ make main
 make test
 ```
 
-`make main` installs the package and sizes the core from its default spec (`almsi size specs/si_core_sky130.yaml --seed 1`: 96 candidates at six corners, 627 s with `--jobs 2` on two cores and 223 s with `--jobs 6` on six, in the runs of commit 2a99f63), then renders the netlists, builds the layout and prints the operating-point table of the cell at the six corners; it fails when a budget line of that table fails. `make test` installs the package, builds every netlist and layout from source and runs pytest. CI (`.ci/run`) runs `make test`, fails when the build changes a committed file, and then runs `signoff run signoff/si_cell.toml`.
+`make main` installs the package and sizes the core from its default spec (`almsi size specs/si_core_sky130.yaml --seed 1`: 96 candidates at six corners, 71 min 10 s with `--jobs 2` in the run of commit dbff747, while the three other sizing runs shared the machine's eight cores), then renders the netlists, builds the layout and prints the operating-point table of the cell at the six corners; it fails when a budget line of that table fails. `make test` installs the package, builds every netlist and layout from source and runs pytest. CI (`.ci/run`) runs `make test`, fails when the build changes a committed file, and then runs `signoff run signoff/si_cell.toml`.
 
 Each generated netlist names the command that made it in its first line. Rendering fails before any simulation when the sizing file lacks a variable of the template, and every value in a sizing file can carry a `why` that records how it was chosen.
 
@@ -54,7 +54,7 @@ Each generated netlist names the command that made it in its first line. Renderi
 
 The outputs are `sizing.yaml` (each searched value with the trial and command that chose it), the rendered netlist, and `corners.md` and `corners.csv` with every target and objective at every corner. `pareto.md`, `pareto.csv` and `pareto.png` give the candidates that are feasible and not dominated in the objectives (pymoo's non-dominated sorting), each simulated again from scratch. The run folder `build/almsi/NAME/OPTIMIZER/seed_N/` holds the Optuna study (SQLite), every candidate's runs and `trials.csv`. Finished simulations are kept in `build/almsi/cache/` under a hash of the netlist, the deck, the corner, the kit and the versions of ngspice and almsi, so a run stopped halfway and started again with the same seed gives the same tables and runs none of them again; the chosen point and the front are never taken from the cache. A simulation that ngspice aborts, or a figure that a bench does not print, marks its candidate failed, never zero, and its log is named on the terminal. A time-out stops the whole run with the candidate and its log, and the trials already told stay in the study. With `--storage URL --worker K` several machines share one Optuna study, each worker seeded from the run seed and its index; such a table depends on finishing order and says so.
 
-`designs/si_core_sky130/` holds the run under the spec's optimizer (optuna-tpe), and `designs/si_core_sky130-optuna-nsga2/`, `-pymoo-nsga2/` and `-scipy-de/` the runs under the other three, all with seed 1, started at commit 26b3ae4 (the tpe run made again at d196a49, whose only change to almsi moved one function, was byte-identical in all seven files). In all four the supply current stays at 215.1 to 215.2 uA, because the spec does not search the bias of A1 or J, so the fronts trade noise against settling only; `signoff/pending` lists this. `python3 -m almsi.benchmark SPEC --write doc/performance.md` counts the simulations to the first feasible point with and without the analytic start, and times one batch on one core against all cores given. The page that it writes names its command and commit.
+`designs/si_core_sky130/` holds the run under the spec's optimizer (optuna-tpe), and `designs/si_core_sky130-optuna-nsga2/`, `-pymoo-nsga2/` and `-scipy-de/` the runs under the other three, all with seed 1, started at commit dbff747, whose spec minimises the held-noise estimate at 0 uA (`noise.held_na`). They chose trials 74 (optuna-tpe, 382.2 nA at the worst corner), 77 (optuna-nsga2, 372.3 nA), 85 (pymoo-nsga2, 433.0 nA) and 71 (scipy-de, 404.9 nA), all worst at fs_hot. In all four the supply current stays at 215.1 to 215.2 uA, because the spec does not search the bias of A1 or J, so the fronts trade noise against settling only; `signoff/pending` lists this. `python3 -m almsi.benchmark SPEC --write doc/performance.md` counts the simulations to the first feasible point with and without the analytic start, and times one batch on one core against all cores given. The page that it writes names its command and commit.
 
 The corners are built exactly as signoff builds them, passive corners included, and a test compares a MIM capacitance from almsi with `signoff sim` at ss_hot. With ihp-sg13g2, every run has `PDK=ihp-sg13g2` in its environment and the kit's `.spiceinit` beside the deck, and its corners come from the `cornerMOSlv.lib` sections.
 

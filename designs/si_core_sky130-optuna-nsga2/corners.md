@@ -1,6 +1,6 @@
 # si_core_sky130: the chosen point at every corner
 
-Made by `almsi size specs/si_core_sky130.yaml --seed 1 --optimizer optuna-nsga2` with optuna-nsga2, 96 evaluations in batches of 8. Trial 77 was chosen, the feasible one with the least noise.sampled_na. Every figure is from a fresh simulation of that point, the worst over the bench's points at each corner.
+Made by `almsi size specs/si_core_sky130.yaml --seed 1 --optimizer optuna-nsga2` with optuna-nsga2, 96 evaluations in batches of 8. Trial 77 was chosen, the feasible one with the least noise.held_na. Every figure is from a fresh simulation of that point, the worst over the bench's points at each corner.
 
 | Figure | Bound | Row | tt | ss_hot | ss_cold | fs_hot | ff_cold | sf_cold | Worst | Where | Met |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -15,4 +15,4 @@ Made by `almsi size specs/si_core_sky130.yaml --seed 1 --optimizer optuna-nsga2`
 | op.k_loop | >= 1 | settle | 1.6 | 1.601 | 1.556 | 1.822 | 1.609 | 1.386 | 1.386 | sf_cold | yes |
 | op.tau | <= 8 | settle | 5.166 | 6.222 | 4.007 | 7.647 | 4.371 | 3.783 | 7.647 | fs_hot | yes |
 | op.idd | <= 400 | idd | 212.6 | 211.9 | 207.9 | 215.1 | 211.8 | 207.4 | 215.1 | fs_hot | yes |
-| noise.sampled_na | minimised |  | 271.7 | 256.3 | 228.6 | 282.1 | 283.9 | 223.8 | 283.9 | ff_cold |  |
+| noise.held_na | minimised |  | 332.6 | 321.4 | 268.2 | 372.3 | 337.9 | 260.2 | 372.3 | fs_hot |  |

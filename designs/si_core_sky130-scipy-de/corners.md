@@ -1,6 +1,6 @@
 # si_core_sky130: the chosen point at every corner
 
-Made by `almsi size specs/si_core_sky130.yaml --seed 1 --optimizer scipy-de` with scipy-de, 96 evaluations in batches of 8. Trial 71 was chosen, the feasible one with the least noise.sampled_na. Every figure is from a fresh simulation of that point, the worst over the bench's points at each corner.
+Made by `almsi size specs/si_core_sky130.yaml --seed 1 --optimizer scipy-de` with scipy-de, 96 evaluations in batches of 8. Trial 71 was chosen, the feasible one with the least noise.held_na. Every figure is from a fresh simulation of that point, the worst over the bench's points at each corner.
 
 | Figure | Bound | Row | tt | ss_hot | ss_cold | fs_hot | ff_cold | sf_cold | Worst | Where | Met |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -15,4 +15,4 @@ Made by `almsi size specs/si_core_sky130.yaml --seed 1 --optimizer scipy-de` wit
 | op.k_loop | >= 1 | settle | 1.765 | 1.735 | 1.765 | 2.003 | 1.762 | 1.783 | 1.735 | ss_hot | yes |
 | op.tau | <= 8 | settle | 5.552 | 6.597 | 4.582 | 7.909 | 4.535 | 4.313 | 7.909 | fs_hot | yes |
 | op.idd | <= 400 | idd | 212.6 | 212 | 207.9 | 215.1 | 211.8 | 207.4 | 215.1 | fs_hot | yes |
-| noise.sampled_na | minimised |  | 287.4 | 266.1 | 227.5 | 306.8 | 307.3 | 219.7 | 307.3 | ff_cold |  |
+| noise.held_na | minimised |  | 353.4 | 336.9 | 270.3 | 404.9 | 365.3 | 258.9 | 404.9 | fs_hot |  |
