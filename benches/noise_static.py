@@ -3,6 +3,9 @@ import collections
 import math
 import re
 import sys
+from pathlib import Path
+
+import numpy as np
 
 from almsi import noise
 from almsi.kits import corner_header, load_corners
@@ -12,6 +15,7 @@ from benches import op
 BAND = "dec 20 1k 1G"
 WIDE_BAND = "dec 20 1k 10G"     # past the second pole of the sample loop
 WHITE_BAND = (10e3, 20e3)       # flat part of the loop, where v(gate) = i/gm
+FLOOR_HZ = 100e3                # where a device's white noise conductance is read, above its 1/f corner
 DEVICE = re.compile(r"onoise_total\.m\.(x[a-z0-9_]+)\.msky130_fd_pr__[np]fet_01v8(\.1overf)?$")
 SUBCIRCUIT_PART = re.compile(r"onoise_total\.m\.x[a-z0-9_]+\.msky130_fd_pr__[np]fet_01v8\.\w+$")
 RESISTOR = re.compile(r"r[a-z0-9_]*|r\.(x[a-z0-9_]+)(?:\.[a-z0-9_]+)+")
@@ -130,6 +134,38 @@ def held(corner, netlist, folder, kit, timeout_s):
     return [{"held_na": result.held_na(), "snr_db": result.snr_db()}]
 
 
+def floor_per_siemens(temp_c, tau_s, window_s=noise.WINDOW_S):
+    """Held variance (A^2) per siemens of white noise conductance at x: kT/tau sampled plus 2kT/T held."""
+    if tau_s <= 0 or window_s <= 0:
+        raise SimulationError(f"tau {tau_s} s and window {window_s} s must be positive")
+    return noise.BOLTZMANN * (temp_c + 273.15) * (1 / tau_s + 2 / window_s)
+
+
+def floor_table(corner, work, netlist=op.NETLIST, count=14):
+    """Each group's white noise conductance from .noise and the conductance at x that its held noise equals."""
+    result = noise.estimate(corner_header(op.KIT, corner), netlist, Path(work) / "estimate", corner.name)
+    tau = op.run_point(corner, 0, Path(work) / "op", netlist)["tau"] * 1e-9
+    per = floor_per_siemens(corner.temp, tau)
+    kt4 = 4 * noise.BOLTZMANN * (corner.temp + 273.15)
+    middle = int(np.argmin(np.abs(result.frequency - FLOOR_HZ)))
+    rows = []
+    for index, group in enumerate(result.groups):
+        if noise.shorted(group):
+            continue
+        own = result.current_psd(index, "thermal")[middle] / kt4
+        held_power = result.parts[index]["thermal"]["held"]
+        rows.append((held_power, group.name, own, held_power / per, math.sqrt(own * per), math.sqrt(held_power)))
+    rows.sort(key=lambda row: -row[0])
+    total = result.held_variance("thermal")
+    lines = [f"{corner.name}: tau {tau * 1e9:.2f} ns, {math.sqrt(per * 1e-3) * 1e9:.1f} nA per square root of mA/V; "
+             f"thermal held noise {math.sqrt(total) * 1e9:.1f} nA, {total / per * 1e3:.1f} mA/V at x",
+             "| Device group | Own noise conductance mA/V | Equivalent at x mA/V | Floor formula nA | Estimate nA |",
+             "|---|---|---|---|---|"]
+    for _, name, own, equivalent, formula, estimated in rows[:count]:
+        lines.append(f"| {name} | {own * 1e3:.3f} | {equivalent * 1e3:.3f} | {formula * 1e9:.1f} | {estimated * 1e9:.1f} |")
+    return "\n".join(lines)
+
+
 def report(corner_name, total, groups, flicker):
     lines = [f"{corner_name}: gate noise {total ** 0.5 * 1e6:.1f} uV rms over {BAND}, "
              f"sum of devices {sum(groups.values()) ** 0.5 * 1e6:.1f} uV rms",
@@ -143,11 +179,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.noise_static")
     parser.add_argument("corners", nargs="*", default=["tt"])
     parser.add_argument("--work", default="build/noise_static")
+    parser.add_argument("--floor", action="store_true", help="each group's noise conductance against the kT floor")
     args = parser.parse_args(argv)
     known = {corner.name: corner for corner in load_corners(op.CONFIGURATION)}
     for name in args.corners:
         if name not in known:
             raise SystemExit(f"unknown corner {name}; the signoff configuration has {' '.join(known)}")
+        if args.floor:
+            print(floor_table(known[name], op.ROOT / args.work / f"{name}_floor"))
+            continue
         raw = run_deck(deck(known[name]), op.ROOT / args.work, name, op.TIMEOUT_S, kit=op.KIT)
         print(report(name, *shares(raw)))
     return 0

@@ -285,3 +285,26 @@ def test_sizing_measure_is_the_estimate(typical, tmp_path):
 def test_command_refuses_an_unknown_corner(tmp_path):
     with pytest.raises(SystemExit, match="unknown corner nocorner"):
         noise.main(["nocorner", "--configuration", str(op.CONFIGURATION), "--work", str(tmp_path)])
+
+
+# KT FLOOR
+
+def test_floor_per_square_root_of_conductance_by_hand():
+    from benches import noise_static
+    per = noise_static.floor_per_siemens(85, 8e-9)
+    assert math.sqrt(per * 1e-3) * 1e9 == pytest.approx(35.16, abs=0.01)
+    allowed = (noise.SIGNAL_PEAK_A / math.sqrt(2) / 10 ** (56 / 20)) ** 2 / per
+    assert allowed * 1e3 == pytest.approx(2.535, abs=0.005)
+    for tau, window in ((0.0, 16e-9), (8e-9, -1.0)):
+        with pytest.raises(SimulationError, match="positive"):
+            noise_static.floor_per_siemens(85, tau, window)
+
+
+def test_current_source_noise_against_the_floor_formula(tmp_path):
+    """J's current enters x directly, so its held noise is kT gn (1/tau + 2/T) to within the shape of the loop."""
+    from benches import noise_static
+    corner = next(corner for corner in load_corners(op.CONFIGURATION) if corner.name == "fs_hot")
+    rows = noise_static.floor_table(corner, tmp_path).splitlines()
+    row = next(line for line in rows if line.startswith("| xj |"))
+    formula, estimated = (float(word) for word in row.strip("|").split("|")[3:5])
+    assert estimated == pytest.approx(formula, rel=0.1)
