@@ -51,7 +51,16 @@ The bench drives `clk` at 5 MHz and feeds `iin` from a source that conducts only
 | ff_cold | 39.23 dB | 386.2 nA | 37.91 dB, 449.4 nA | 417.6 nA | +1.33 dB |
 | sf_cold | 40.54 dB | 331.9 nA | 40.91 dB, 317.7 nA | 286.4 nA | -0.37 dB |
 
-The snr row (56 dB) is missed by 15.5 to 18.8 dB and stays in `signoff/pending`. With run seeds 2 and 3 the bench gave 37.58 and 38.04 dB at ff_cold, runs made by hand with the bench's command and the files of the same run. The three seeds spread over 1.65 dB, more than the 0.38 dB interval allows. The interval assumes a noise of constant power in every held sample, while the noise here changes threefold with the input level. The printed interval is therefore too narrow, and this is listed in `signoff/pending`. A run of 1024 samples takes about 12 minutes a corner, so it does not fit the CI budget.
+The snr row (56 dB) is missed by 15.5 to 18.8 dB and stays in `signoff/pending`.
+
+We ran the bench's command outside signoff with other run seeds, on work trees between commits c7d9e1e and 257c3b6. The changes between them do not touch the bench's figures, and seed 1 gives the figures of the table above.
+
+| Case | Seeds | snr_db | Mean | Standard deviation | Estimate over the sine |
+|---|---|---|---|---|---|
+| schematic, tt | 1 to 8 | 37.68, 37.22, 38.31, 37.74, 37.92, 38.24, 38.01, 38.46 dB | 37.95 dB | 0.40 dB | 37.79 dB |
+| extracted cell of the run above, ff_cold | 1 to 8 | 39.23, 37.58, 38.04, 37.61, 37.65, 37.72, 37.98, 37.78 dB | 37.97 dB | 0.54 dB | 37.91 dB |
+
+At tt the spread matches the printed interval of 0.38 dB, and the mean lies 0.16 dB above the estimate. At ff_cold seed 1, the seed of the signoff configuration, reads 1.26 dB above the mean of the eight, where the other seven lie within 0.27 dB of it. We have not found why, and the case is listed in `signoff/pending`. The mean of the eight seeds at ff_cold lies 0.06 dB above the estimate. A run of 1024 samples takes about 12 minutes a corner, so it does not fit the CI budget.
 
 ## Shares of the held noise
 
