@@ -174,18 +174,30 @@ def loop_response(frequency, response):
     return k, tau
 
 
-def two_port_k(from_x, from_gate, frequency):
-    """K of eq. 2.18 from C, Cd, gx and gm read off the admittance matrix of the gate and x nodes."""
+def two_port_k(from_x, from_gate, frequency, follower=False):
+    """K of eq. 2.18 from C, Cd, gx and gm read off the admittance matrix of the gate and x nodes.
+
+    With the level shift (follower=True) x drives the gate through the follower and MS, which do not load
+    x, so Y(x, gate) is gm alone, and the loop is x's capacitance integrating M1's current followed by the
+    pole of C behind the follower and MS. Its damping is K = g / 2 * sqrt(Cd / (C gm gt)), with g the
+    gate's own conductance and gt the transfer conductance from x to the gate (g times the follower's gain).
+    """
     impedance = np.array([[from_x[0], from_gate[0]], [from_x[1], from_gate[1]]])
     admittance = np.linalg.inv(impedance)
     omega = 2 * math.pi * frequency
     cd = admittance[0, 0].imag / omega
     c = admittance[1, 1].imag / omega
     gx = -admittance[1, 0].real
-    gm = admittance[0, 1].real + gx
+    gm = admittance[0, 1].real + (0 if follower else gx)
     if min(cd, c, gx, gm) <= 0:
         raise SimulationError(f"two-port elements out of sense: C {c:.3g}, Cd {cd:.3g}, gx {gx:.3g}, gm {gm:.3g}")
-    k = (c + cd) / (2 * math.sqrt(c * cd)) * math.sqrt(gx / gm)
+    if follower:
+        own = admittance[1, 1].real
+        if own <= 0:
+            raise SimulationError(f"two-port elements out of sense: the gate's own conductance is {own:.3g}")
+        k = own / 2 * math.sqrt(cd / (c * gm * gx))
+    else:
+        k = (c + cd) / (2 * math.sqrt(c * cd)) * math.sqrt(gx / gm)
     return {"c": c, "cd": cd, "gx": gx, "gm": gm, "k": k}
 
 
@@ -216,14 +228,20 @@ def levels(raw, folder):
     }
 
 
-def figures(raw, folder):
+def has_level_shift(netlist):
+    """Whether the core's MS is fed from x through the level-shift follower (instances xls_)."""
+    _, body = flat_core(netlist)
+    return any(line.split()[:1] and line.split()[0].startswith("xls_") for line in body.splitlines())
+
+
+def figures(raw, folder, follower=False):
     """The budget lines from one run's printed quantities and its AC files."""
     found = levels(raw, folder)
     loop, frequency = read_complex(folder / "loop.txt", 1)
     k, tau = loop_response(frequency, loop[0])
     from_x, single = read_complex(folder / "from_x.txt", 2)
     from_gate, _ = read_complex(folder / "from_gate.txt", 2)
-    port = two_port_k([value[0] for value in from_x], [value[0] for value in from_gate], single[0])
+    port = two_port_k([value[0] for value in from_x], [value[0] for value in from_gate], single[0], follower)
 
     return found | {
         "k": port["k"],
@@ -239,7 +257,7 @@ def figures(raw, folder):
 def run_point(corner, iin_ua, work, netlist=NETLIST, timeout_s=TIMEOUT_S):
     name = f"{corner.name}_{'m' if iin_ua < 0 else 'p'}{abs(iin_ua)}"
     raw = run_deck(deck(corner, iin_ua, netlist), work, name, timeout_s, kit=KIT)
-    return figures(raw, Path(work) / name)
+    return figures(raw, Path(work) / name, has_level_shift(netlist))
 
 
 def measure(corner, netlist, folder, kit, timeout_s):

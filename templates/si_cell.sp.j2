@@ -20,15 +20,33 @@ xm2_{{ unit }} x a1out drain vdd {{ pfet }} w={{ m2_w }} l={{ m2_l }}
 {%- endfor %}
 
 * A1, NMOS-INPUT FOLDED CASCODE
+{#- the tail is a1_tail_units units of the ibias mirror; each folded source is half as many pbias units,
+    rounded up, plus a1_fold_units, which set the current of the cascode branch #}
+{%- set a1_source_units = (a1_tail_units + 1) // 2 + a1_fold_units %}
+{%- set vsd_line = "vsdref_f" if vsd_filter_r_units else "vsdref" %}
 xa1pa fa drain tail vss {{ nfet }} w={{ a1_pair_w }} l={{ a1_pair_l }}
-xa1pb fb vsdref tail vss {{ nfet }} w={{ a1_pair_w }} l={{ a1_pair_l }}
-xa1t tail ibias vss vss {{ nfet }} w={{ bias_n_w }} l={{ bias_n_l }}
-xa1sa fa pbias vdd vdd {{ pfet }} w={{ bias_p_w }} l={{ bias_p_l }}
-xa1sb fb pbias vdd vdd {{ pfet }} w={{ bias_p_w }} l={{ bias_p_l }}
+xa1pb fb {{ vsd_line }} tail vss {{ nfet }} w={{ a1_pair_w }} l={{ a1_pair_l }}
+{%- for unit in range(a1_tail_units) %}
+xa1t{{ "_" ~ unit if unit else "" }} tail ibias vss vss {{ nfet }} w={{ bias_n_w }} l={{ bias_n_l }}
+{%- endfor %}
+{%- for unit in range(a1_source_units) %}
+xa1sa{{ "_" ~ unit if unit else "" }} fa pbias vdd vdd {{ pfet }} w={{ bias_p_w }} l={{ bias_p_l }}
+xa1sb{{ "_" ~ unit if unit else "" }} fb pbias vdd vdd {{ pfet }} w={{ bias_p_w }} l={{ bias_p_l }}
+{%- endfor %}
 xa1ca a1out pcas fa vdd {{ pfet }} w={{ a1_cascode_w }} l={{ a1_cascode_l }}
 xa1cb a1m pcas fb vdd {{ pfet }} w={{ a1_cascode_w }} l={{ a1_cascode_l }}
 xa1na a1out a1m vss vss {{ nfet }} w={{ a1_mirror_w }} l={{ a1_mirror_l }}
 xa1nb a1m a1m vss vss {{ nfet }} w={{ a1_mirror_w }} l={{ a1_mirror_l }}
+{%- if vsd_filter_r_units %}
+
+* VSD REFERENCE FILTER: PMOS IN TRIODE (GATE AT VSS) IN SERIES, INTO NMOS GATE CAPACITORS
+{%- for unit in range(vsd_filter_r_units) %}
+xfv_{{ unit }} {{ "vsdref_f" if loop.last else "fv" ~ (unit + 1) }} vss {{ "vsdref" if loop.first else "fv" ~ unit }} vdd {{ pfet }} w={{ filter_r_w }} l={{ filter_r_l }}
+{%- endfor %}
+{%- for unit in range(vsd_filter_c_units) %}
+xcv_{{ unit }} vss vsdref_f vss vss {{ nfet }} w={{ filter_c_w }} l={{ filter_c_l }}
+{%- endfor %}
+{%- endif %}
 
 * BIAS FROM IBIAS
 xmb1 ibias ibias vss vss {{ nfet }} w={{ bias_n_w }} l={{ bias_n_l }}
@@ -40,16 +58,51 @@ xmpn vcn pbias vdd vdd {{ pfet }} w={{ bias_p_w }} l={{ bias_p_l }}
 xmnc vcn vcn vss vss {{ nfet }} w={{ vcn_w }} l={{ vcn_l }}
 
 * CURRENT SOURCE J, 1:{{ j_units }} MIRROR OF THE IBIAS DIODE
+{%- set j_line = "jgate" if j_filter_r_units else "ibias" %}
 {%- for unit in range(j_units) %}
-xj_{{ unit }} jd ibias vss vss {{ nfet }} w={{ bias_n_w }} l={{ bias_n_l }}
+xj_{{ unit }} jd {{ j_line }} vss vss {{ nfet }} w={{ bias_n_w }} l={{ bias_n_l }}
 {%- endfor %}
+{%- set jc_line = "vcn_f" if jc_filter_r_units else "vcn" %}
 {%- for unit in range(jc_units) %}
-xjc_{{ unit }} x vcn jd vss {{ nfet }} w={{ jc_w }} l={{ jc_l }}
+xjc_{{ unit }} x {{ jc_line }} jd vss {{ nfet }} w={{ jc_w }} l={{ jc_l }}
 {%- endfor %}
+{%- if j_filter_r_units %}
+
+* J'S GATE FILTER: NMOS IN TRIODE (GATE AT VDD) IN SERIES, INTO THE GATES OF J
+{%- for unit in range(j_filter_r_units) %}
+xfj_{{ unit }} {{ "jgate" if loop.last else "fj" ~ (unit + 1) }} vdd {{ "ibias" if loop.first else "fj" ~ unit }} vss {{ nfet }} w={{ filter_r_w }} l={{ filter_r_l }}
+{%- endfor %}
+{%- endif %}
+{%- if jc_filter_r_units %}
+
+* FILTER OF J'S CASCODE GATE LINE: NMOS IN TRIODE (GATE AT VDD) IN SERIES, INTO NMOS GATE CAPACITORS
+{%- for unit in range(jc_filter_r_units) %}
+xfc_{{ unit }} {{ "vcn_f" if loop.last else "fc" ~ (unit + 1) }} vdd {{ "vcn" if loop.first else "fc" ~ unit }} vss {{ nfet }} w={{ filter_r_w }} l={{ filter_r_l }}
+{%- endfor %}
+{%- for unit in range(jc_filter_c_units) %}
+xcc_{{ unit }} vss vcn_f vss vss {{ nfet }} w={{ filter_c_w }} l={{ filter_c_l }}
+{%- endfor %}
+{%- endif %}
+
+{%- set ms_node = "xs" if level_shift_units else "x" %}
+{%- if level_shift_units %}
+
+* LEVEL SHIFT: NMOS FOLLOWER FROM X TO XS, SO THAT X SITS A VGS ABOVE THE GATE OF M1 IN THE SAMPLE PHASE;
+* NMOS GATE CAPACITORS AT X MAKE X THE DOMINANT POLE OF THE SAMPLE LOOP
+{%- for unit in range(level_shift_units) %}
+xls_{{ unit }} vdd x xs vss {{ nfet }} w={{ ls_w }} l={{ ls_l }}
+{%- endfor %}
+{%- for unit in range(ls_bias_units) %}
+xlb_{{ unit }} xs ibias vss vss {{ nfet }} w={{ bias_n_w }} l={{ bias_n_l }}
+{%- endfor %}
+{%- for unit in range(cx_units) %}
+xcx_{{ unit }} vss x vss vss {{ nfet }} w={{ filter_c_w }} l={{ filter_c_l }}
+{%- endfor %}
+{%- endif %}
 
 * GATE SWITCH MS AND DUMMY MSD
 {%- for unit in range(ms_units) %}
-xms_{{ unit }} x phi1_gate gate vss {{ nfet }} w={{ ms_w }} l={{ ms_l }}
+xms_{{ unit }} {{ ms_node }} phi1_gate gate vss {{ nfet }} w={{ ms_w }} l={{ ms_l }}
 {%- endfor %}
 {%- for unit in range(msd_units) %}
 xmsd_{{ unit }} gate phi1_dummy gate vss {{ nfet }} w={{ msd_w }} l={{ ms_l }}
