@@ -39,6 +39,7 @@ LINES = [
     ("gate", "gate of M1", "V", None, None),
     ("k", "K of eq. 2.18, from C, Cd, gx and gm of the two-port", "", 1.5, None),
     ("k_loop", "sample-loop damping read off the response, A1 and M2 included", "", 1.0, None),
+    ("a1_peaking", "peaking of the A1 loop, from A1's reference input to M1's drain", "dB", None, None),
     ("tau", "tau, from the sample-loop response", "ns", None, 8.0),
     ("c", "C, gate node capacitance", "pF", None, None),
     ("cd", "Cd, x node capacitance", "pF", None, None),
@@ -77,8 +78,25 @@ def device_vector(instance, quantity):
     return f"@m.{instance}.msky130_fd_pr__{model}_01v8[{quantity}]"
 
 
+def drive_a1_reference(body):
+    """The core with the reference gate of A1 (xa1pb) on its own net, and the net it had; a source between the
+    two drives the A1 loop at its reference, which draws no current from the net."""
+    lines, nets = [], []
+    for line in body.splitlines():
+        words = line.split()
+        if words[:1] == ["xa1pb"] and len(words) > 2:
+            nets.append(words[2])
+            words[2] = "ref_a1"
+            line = " ".join(words)
+        lines.append(line)
+    if len(nets) != 1:
+        raise SimulationError(f"the core has {len(nets)} instances xa1pb with a gate, not one")
+    return "\n".join(lines), nets[0]
+
+
 def deck(corner, iin_ua, netlist=NETLIST):
     ports, body = flat_core(netlist)
+    body, reference = drive_a1_reference(body)
     expected = {"vdd", "vss", "ibias", "iin", "iout", "phi1", "phi1_b", "phi1_gate", "phi1_dummy", "phi2", "phi2_b"}
     if set(ports) != expected:
         raise SimulationError(f"{netlist}: si_core ports {' '.join(ports)} are not the expected ones")
@@ -98,6 +116,7 @@ vground vss 0 0
 ibias vdd ibias {IBIAS_UA}u
 iin 0 iin dc {iin_ua}u ac 1
 igate 0 gate dc 0 ac 0
+vreference ref_a1 {reference} dc 0 ac 0
 vout iout 0 {IOUT_V}
 * sample state: input and gate switches on, dummy and output switch off
 vphi1 phi1 0 {{vdd}}
@@ -127,6 +146,10 @@ alter iin acmag = 0
 alter igate acmag = 1
 ac lin 1 {AC_HZ:g} {AC_HZ:g}
 wrdata from_gate.txt v(x) v(gate)
+alter igate acmag = 0
+alter vreference acmag = 1
+ac dec 40 1k 10G
+wrdata a1_loop.txt v(drain) v(ref_a1)
 .endc
 .end
 """
@@ -172,6 +195,14 @@ def loop_response(frequency, response):
     k = abs(response[0]) / (2 * magnitude)
     tau = 2 * k / (2 * math.pi * natural)
     return k, tau
+
+
+def peaking(frequency, output, reference):
+    """Largest gain in dB of a follower loop, output over reference, against its gain at the lowest frequency."""
+    gain = np.abs(np.asarray(output) / np.asarray(reference))
+    if len(frequency) < 3 or not np.all(np.isfinite(gain)) or gain[0] <= 0:
+        raise SimulationError("the A1 loop response is short, empty or not finite")
+    return 20 * math.log10(gain.max() / gain[0])
 
 
 def two_port_k(from_x, from_gate, frequency, follower=False):
@@ -242,10 +273,12 @@ def figures(raw, folder, follower=False):
     from_x, single = read_complex(folder / "from_x.txt", 2)
     from_gate, _ = read_complex(folder / "from_gate.txt", 2)
     port = two_port_k([value[0] for value in from_x], [value[0] for value in from_gate], single[0], follower)
+    (output, reference), a1_frequency = read_complex(folder / "a1_loop.txt", 2)
 
     return found | {
         "k": port["k"],
         "k_loop": k,
+        "a1_peaking": peaking(a1_frequency, output, reference),
         "tau": tau * 1e9,
         "c": port["c"] * 1e12,
         "cd": port["cd"] * 1e12,

@@ -20,6 +20,7 @@ STEP_S = 0.25e-9                 # of the noise waveforms, also the simulator's 
 LEAST_SHARE = 0.01               # a group below this share of both totals is lumped at x
 FIT_BAND_HZ = (1e3, 1e9)
 COMPLETENESS = 0.20              # sources against the .noise totals
+READ_RANGE = 1e-6                # of a group's largest transfer power; the density is fitted only above it
 START_S = 20e-9                  # first rise of the clock
 TOOL = "benches.snr"
 
@@ -46,13 +47,25 @@ def fitted(frequency, thermal, flicker, name):
         raise SimulationError(f"no noise source for {name}: {error}") from None
 
 
+def readable(result, index):
+    """Points at which a group reaches the gate or the output within READ_RANGE of its largest transfer.
+
+    Behind a filter the transfer falls by 70 dB and more, and there the density is the ratio of two
+    vanishing figures (35% off for the filtered VSD reference at 224 MHz), while the source adds nothing.
+    """
+    reach = np.abs(result.gate_gain * result.sample_gains[index]) ** 2 + np.abs(result.hold_gains[index]) ** 2
+    return reach >= READ_RANGE * reach.max()
+
+
 def sources(result):
     """(name, seed group, terminals, fit, sample gain, hold gain) of every source, the lumped one last."""
     picked = chosen(result)
     found = []
     for index in picked:
         group = result.groups[index]
-        fit = fitted(result.frequency, result.current_psd(index, "thermal"), result.current_psd(index, "flicker"), group.name)
+        read = readable(result, index)
+        fit = fitted(result.frequency[read], result.current_psd(index, "thermal")[read],
+                     result.current_psd(index, "flicker")[read], group.name)
         found.append((group.name, group.key, group.terminals, fit, result.sample_gains[index], result.hold_gains[index]))
     rest = [index for index in range(len(result.groups)) if index not in picked and not noise.shorted(result.groups[index])]
     if rest:

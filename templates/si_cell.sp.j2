@@ -37,6 +37,9 @@ xa1ca a1out pcas fa vdd {{ pfet }} w={{ a1_cascode_w }} l={{ a1_cascode_l }}
 xa1cb a1m pcas fb vdd {{ pfet }} w={{ a1_cascode_w }} l={{ a1_cascode_l }}
 xa1na a1out a1m vss vss {{ nfet }} w={{ a1_mirror_w }} l={{ a1_mirror_l }}
 xa1nb a1m a1m vss vss {{ nfet }} w={{ a1_mirror_w }} l={{ a1_mirror_l }}
+{%- for unit in range(a1_comp_units) %}
+xca_{{ unit }} a1out vdd a1out vss {{ nfet }} w={{ filter_c_w }} l={{ filter_c_l }}
+{%- endfor %}
 {%- if vsd_filter_r_units %}
 
 * VSD REFERENCE FILTER: PMOS IN TRIODE (GATE AT VSS) IN SERIES, INTO NMOS GATE CAPACITORS
@@ -75,9 +78,9 @@ xfj_{{ unit }} {{ "jgate" if loop.last else "fj" ~ (unit + 1) }} vdd {{ "ibias" 
 {%- endif %}
 {%- if jc_filter_r_units %}
 
-* FILTER OF J'S CASCODE GATE LINE: NMOS IN TRIODE (GATE AT VDD) IN SERIES, INTO NMOS GATE CAPACITORS
+* FILTER OF J'S CASCODE GATE LINE: PMOS IN TRIODE (GATE AT VSS) IN SERIES, INTO NMOS GATE CAPACITORS
 {%- for unit in range(jc_filter_r_units) %}
-xfc_{{ unit }} {{ "vcn_f" if loop.last else "fc" ~ (unit + 1) }} vdd {{ "vcn" if loop.first else "fc" ~ unit }} vss {{ nfet }} w={{ filter_r_w }} l={{ filter_r_l }}
+xfc_{{ unit }} {{ "vcn_f" if loop.last else "fc" ~ (unit + 1) }} vss {{ "vcn" if loop.first else "fc" ~ unit }} vdd {{ pfet }} w={{ filter_r_w }} l={{ filter_r_l }}
 {%- endfor %}
 {%- for unit in range(jc_filter_c_units) %}
 xcc_{{ unit }} vss vcn_f vss vss {{ nfet }} w={{ filter_c_w }} l={{ filter_c_l }}
@@ -104,8 +107,9 @@ xcx_{{ unit }} vss x vss vss {{ nfet }} w={{ filter_c_w }} l={{ filter_c_l }}
 {%- for unit in range(ms_units) %}
 xms_{{ unit }} {{ ms_node }} phi1_gate gate vss {{ nfet }} w={{ ms_w }} l={{ ms_l }}
 {%- endfor %}
+{%- set msd_width = ((msd_ratio * ms_w * ms_units / msd_units) | round(2)) if msd_ratio else msd_w %}
 {%- for unit in range(msd_units) %}
-xmsd_{{ unit }} gate phi1_dummy gate vss {{ nfet }} w={{ msd_w }} l={{ ms_l }}
+xmsd_{{ unit }} gate phi1_dummy gate vss {{ nfet }} w={{ msd_width }} l={{ ms_l }}
 {%- endfor %}
 
 * ADDED GATE CAPACITANCE CM, TOP PLATE ON THE GATE

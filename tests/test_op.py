@@ -101,6 +101,54 @@ def test_two_port_k_matches_eq_2_18():
     assert port["cd"] == pytest.approx(cd, rel=1e-6, abs=0)
 
 
+def follower_admittance(c, cd, g, gain, gm, omega):
+    # x: Cd and M1's current; gate: C behind the follower and MS, which do not load x
+    return np.array([[1j * omega * cd, gm], [-gain * g, 1j * omega * c + g]])
+
+
+def test_level_shift_k_is_the_damping_of_the_loop_polynomial():
+    c, cd, g, gain, gm = 1.0e-12, 2.4e-12, 1.1e-3, 0.85, 0.37e-3
+    omega = 2 * math.pi * 1e6
+    impedance = np.linalg.inv(follower_admittance(c, cd, g, gain, gm, omega))
+    port = op.two_port_k(impedance[:, 0], impedance[:, 1], 1e6, follower=True)
+
+    # s^2 Cd C + s Cd g + gm gain g = 0, damping from its roots
+    roots = np.roots([cd * c, cd * g, gm * gain * g])
+    damping = -roots.real.sum() / (2 * math.sqrt(abs(np.prod(roots))))
+    assert port["k"] == pytest.approx(damping, rel=1e-6)
+    assert port["gm"] == pytest.approx(gm, rel=1e-6)
+    assert port["cd"] == pytest.approx(cd, rel=1e-6, abs=0)
+
+
+def test_level_shift_k_differs_from_eq_2_18_on_the_same_matrix():
+    omega = 2 * math.pi * 1e6
+    impedance = np.linalg.inv(follower_admittance(1.0e-12, 2.4e-12, 1.1e-3, 0.85, 0.37e-3, omega))
+    shifted = op.two_port_k(impedance[:, 0], impedance[:, 1], 1e6, follower=True)
+    plain = op.two_port_k(impedance[:, 0], impedance[:, 1], 1e6)
+    assert plain["gm"] == pytest.approx(0.37e-3 + 0.85 * 1.1e-3, rel=1e-6)
+    assert abs(plain["k"] / shifted["k"] - 1) > 0.3
+
+
+def test_level_shift_with_no_gate_conductance_fails():
+    omega = 2 * math.pi * 1e6
+    admittance = follower_admittance(1.0e-12, 2.4e-12, 1.1e-3, 0.85, 0.37e-3, omega)
+    admittance[1, 1] = 1j * omega * 1.0e-12 - 1e-6
+    impedance = np.linalg.inv(admittance)
+    with pytest.raises(SimulationError, match="own conductance"):
+        op.two_port_k(impedance[:, 0], impedance[:, 1], 1e6, follower=True)
+
+
+def test_level_shift_is_found_by_its_follower(tmp_path):
+    body = ".subckt si_core vdd vss ibias iin iout phi1 phi1_b phi1_gate phi1_dummy phi2 phi2_b\n{}\n.ends si_core\n"
+    plain = tmp_path / "plain.spice"
+    plain.write_text(body.format("xms_0 x phi1_gate gate vss sky130_fd_pr__nfet_01v8 w=1 l=1"))
+    shifted = tmp_path / "shifted.spice"
+    shifted.write_text(body.format("xls_0 vdd x xs vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+                                   "xms_0 xs phi1_gate gate vss sky130_fd_pr__nfet_01v8 w=1 l=1"))
+    assert not op.has_level_shift(plain)
+    assert op.has_level_shift(shifted)
+
+
 def test_two_port_with_a_negative_element_fails():
     omega = 2 * math.pi * 1e6
     admittance = np.array([[1j * omega * 1e-13 + 2e-3, -2.4e-3], [-2e-3, 1j * omega * 2e-12 + 2e-3]])

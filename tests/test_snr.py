@@ -141,6 +141,30 @@ def test_lumped_source_keeps_the_gate_power_of_each_part():
     assert noise.integrate(result.frequency, flicker) == pytest.approx(expected, rel=1e-9)
 
 
+def filtered_estimate(spoiled_below):
+    """Group 0 behind a 50 kHz pole, its density read three times too high where its reach is under spoiled_below."""
+    result = fake_estimate([0.5, 0.5], [0.5, 0.5])
+    frequency = result.frequency
+    transfer = 1 / (1 + 1j * frequency / 5e4)
+    reach = np.abs(transfer) ** 2
+    density = 1e-24 * np.where(reach < spoiled_below, 3.0, 1.0)
+    result.sample_gains[0] = transfer
+    result.hold_gains[0] = transfer
+    result.gate_psd["thermal"][0] = density * reach
+    result.output_psd["thermal"][0] = density * reach
+    return result
+
+
+def test_density_far_behind_a_filter_is_not_fitted():
+    fit = snr.sources(filtered_estimate(0.5 * snr.READ_RANGE))[0][3]
+    assert fit.white == pytest.approx(1e-24, rel=1e-6)
+
+
+def test_density_within_the_read_range_is_fitted():
+    with pytest.raises(SimulationError, match="no noise source for g0"):
+        snr.sources(filtered_estimate(2 * snr.READ_RANGE))
+
+
 def test_a_spectrum_that_no_fit_describes_writes_no_source(tmp_path, monkeypatch, capsys):
     result = fake_estimate([0.5, 0.5], [0.5, 0.5])
     rising = np.linspace(1.0, 2.0, len(result.frequency))
