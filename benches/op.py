@@ -96,10 +96,10 @@ def drive_a1_reference(body):
 
 def deck(corner, iin_ua, netlist=NETLIST):
     ports, body = flat_core(netlist)
-    body, reference = drive_a1_reference(body)
     expected = {"vdd", "vss", "ibias", "iin", "iout", "phi1", "phi1_b", "phi1_gate", "phi1_dummy", "phi2", "phi2_b"}
     if set(ports) != expected:
         raise SimulationError(f"{netlist}: si_core ports {' '.join(ports)} are not the expected ones")
+    body, reference = drive_a1_reference(body)
 
     probes = []
     for key, instance in DEVICES.items():

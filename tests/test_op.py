@@ -149,6 +149,32 @@ def test_level_shift_is_found_by_its_follower(tmp_path):
     assert op.has_level_shift(shifted)
 
 
+@pytest.mark.parametrize("damping", [0.3, 0.5])
+def test_peaking_of_a_second_order_follower(damping):
+    frequency = np.geomspace(1e3, 1e10, 2801)
+    s = 2j * math.pi * frequency / 1e8
+    output = 0.98 / (1 + 2 * damping * s + s ** 2)
+    expected = 20 * math.log10(1 / (2 * damping * math.sqrt(1 - damping ** 2)))
+    assert op.peaking(frequency, output, np.ones(len(frequency))) == pytest.approx(expected, abs=0.01)
+    assert op.peaking(frequency, output, np.ones(len(frequency))) > 0.5
+
+
+def test_peaking_of_a_garbled_response_fails():
+    frequency = np.geomspace(1e3, 1e10, 11)
+    with pytest.raises(SimulationError, match="A1 loop"):
+        op.peaking(frequency, np.full(11, np.nan), np.ones(11))
+    with pytest.raises(SimulationError, match="A1 loop"):
+        op.peaking(frequency[:2], np.ones(2), np.ones(2))
+
+
+def test_a1_reference_is_driven_on_a_net_of_its_own():
+    body, net = op.drive_a1_reference("xa1pa fa drain tail vss n w=1 l=1\nxa1pb fb vsdref_f tail vss n w=1 l=1")
+    assert net == "vsdref_f"
+    assert body.splitlines()[1].split()[2] == "ref_a1"
+    with pytest.raises(SimulationError, match="0 instances xa1pb"):
+        op.drive_a1_reference("xa1pa fa drain tail vss n w=1 l=1")
+
+
 def test_two_port_with_a_negative_element_fails():
     omega = 2 * math.pi * 1e6
     admittance = np.array([[1j * omega * 1e-13 + 2e-3, -2.4e-3], [-2e-3, 1j * omega * 2e-12 + 2e-3]])
