@@ -50,6 +50,11 @@ JOG_RISE = 485                  # gate contact centre to a moved gate via
 JOG_TOP = JOG_RISE + VIA1_PAD
 JOG_SHIFT = 500                 # source column to a moved gate via
 
+# A lying device is turned by 90 degrees, its gate contact to the right of its diffusion.
+LIE_LEFT = 290                  # diffusion end to the left edge of its footprint
+LIE_RIGHT = 440                 # diffusion end to the far end of the gate poly
+LIE_TAP_PITCH = 20000           # width served by each pair of source and drain vias
+
 # A gate shorter than this leaves too little room for its own stub between the drain and
 # source stubs, so its via moves beside the source.
 JOG_LIMIT = 2 * (STUB_WIDTH // 2 + METAL2_SPACE + VIA2 // 2 - DIFF_CONTACT)
@@ -71,6 +76,7 @@ class Device:
     y: int = 0
     turned: bool = False        # capacitor rotated by 180 degrees
     dummy: bool = False         # every terminal on the row's supply
+    lying: bool = False         # transistor turned by 90 degrees, its width along the row
 
     @property
     def kind(self):
@@ -242,26 +248,40 @@ def read_instances(path, cell):
 
 # PLACEMENT
 
+def footprint(device):
+    if device.lying:
+        return device.w + LIE_LEFT + LIE_RIGHT
+    return device.l + 2 * DIFF_END
+
+
+def jogs(device):
+    return device.l < JOG_LIMIT and not device.lying
+
+
 def place_row(row, centre):
     if not row.devices:
         return
     left = 0
     edges = {}
     for device in row.devices:
-        width = device.l + 2 * DIFF_END
         edges[device.name] = left
-        left += width + (JOG_GAP if device.l < JOG_LIMIT else DEVICE_GAP)
+        left += footprint(device) + (JOG_GAP if jogs(device) else DEVICE_GAP)
     first = edges[centre[0].name] if centre else 0
     last_device = centre[-1] if centre else row.devices[-1]
-    last = edges[last_device.name] + last_device.l + 2 * DIFF_END
+    last = edges[last_device.name] + footprint(last_device)
     shift = -((first + last) // 2 // (2 * GRID)) * (2 * GRID)
     for device in row.devices:
-        device.x = edges[device.name] + shift + device.l // 2 + DIFF_END
+        if device.lying:
+            device.x = edges[device.name] + shift + LIE_LEFT + device.w // 2
+        else:
+            device.x = edges[device.name] + shift + device.l // 2 + DIFF_END
 
 
 def device_extent(device):
+    if device.lying:
+        return device.x - device.w // 2 - LIE_LEFT, device.x + device.w // 2 + LIE_RIGHT
     reach = device.l // 2 + DIFF_END
-    if device.l < JOG_LIMIT:
+    if jogs(device):
         reach = jog_column(device) - device.x + VIA1_PAD
     return device.x - device.l // 2 - DIFF_END, device.x + reach
 
@@ -300,19 +320,22 @@ class Rings:
         return {"vss": -self.inner_p - TAP // 2, "vdd": -self.inner_n - TAP // 2}
 
 
+def device_height(device):
+    if device.lying:
+        return device.l + 2 * DIFF_END
+    pad = device.w + POLY_CONTACT[device.kind]
+    return pad + (JOG_TOP if jogs(device) else GATE_VIA_TOP)
+
+
 def row_height(row):
-    top = 0
-    for device in row.devices:
-        pad = device.w + POLY_CONTACT[device.kind]
-        top = max(top, pad + (JOG_TOP if device.l < JOG_LIMIT else GATE_VIA_TOP))
-    return top
+    return max([device_height(device) for device in row.devices], default=0)
 
 
 def stack_row(row, strap_top):
     row.strap_top = strap_top
     row.base = strap_top + STRAP_TO_DIFF
     for device in row.devices:
-        device.y = row.base + device.w // 2
+        device.y = row.base + (device.l // 2 + DIFF_END if device.lying else device.w // 2)
     row.channel = row.base + row_height(row) + ROW_TO_TRACK
     row.top = row.channel + max(row.track_count, 1) * TRACK_PITCH - (TRACK_PITCH - TRACK_WIDTH)
     return row.top
@@ -322,6 +345,9 @@ def stack_row(row, strap_top):
 
 def collect_terminals(row):
     for device in row.devices:
+        if device.lying:
+            collect_lying(row, device)
+            continue
         drain, gate, source, _ = device.nets
         offset = device.l // 2 + DIFF_CONTACT
         if device.dummy:
@@ -332,8 +358,28 @@ def collect_terminals(row):
                 row.strapped.append((device, x))
             else:
                 row.terminals.append(Terminal(net, x, role, device))
-        gate_x = jog_column(device) if device.l < JOG_LIMIT else device.x
+        gate_x = jog_column(device) if jogs(device) else device.x
         row.terminals.append(Terminal(gate, gate_x, "gate", device))
+
+
+def collect_lying(row, device):
+    # Only the lower strip, which takes the drain role, reaches the strap, so a strapped source swaps in.
+    drain, gate, source, _ = device.nets
+    if source == row.strap:
+        drain, source = source, drain
+    if source == row.strap:
+        raise LayoutError(f"{device.name} lies with both strips on {row.strap}")
+    count = max(1, device.w // LIE_TAP_PITCH)
+    left = device.x - device.w // 2
+    for index in range(count):
+        for net, quarter, role in ((drain, 4 * index + 1, "drain"), (source, 4 * index + 3, "source")):
+            x = left + quarter * device.w // (4 * count) // (2 * GRID) * (2 * GRID)
+            if net == row.strap:
+                row.strapped.append((device, x))
+            else:
+                row.terminals.append(Terminal(net, x, role, device))
+    gate_x = device.x + device.w // 2 + POLY_CONTACT[device.kind]
+    row.terminals.append(Terminal(gate, gate_x, "gate", device))
 
 
 def plan_spines(rows, blocked, gate_net=None):
@@ -377,13 +423,15 @@ def plan_spines(rows, blocked, gate_net=None):
     return spines
 
 
-def supply_ties(row, rings):
-    # vdd reaches a channel only inside the n-well ring.
+def supply_ties(row, rings, vdd_column=False):
+    # vdd reaches a channel only inside the n-well ring, or in an n row on a column from that ring.
     ties = {"vss": rings.ties["vss"]}
     if row.kind == "p":
         ties["vdd"] = rings.ties["vdd"]
     elif any(terminal.net == "vdd" for terminal in row.terminals):
-        raise LayoutError(f"row {row.name} needs vdd in its channel, which only p rows can reach")
+        if not vdd_column:
+            raise LayoutError(f"row {row.name} needs vdd in its channel, which only p rows can reach")
+        ties["vdd"] = rings.ties["vdd"]
     return ties
 
 
@@ -574,7 +622,7 @@ def draw_devices(script, cell, devices):
     script.add(f"load {cell}")
     script.add("units internal")
     for device in devices:
-        turn = " 180" if device.turned else ""
+        turn = " 90" if device.lying else " 180" if device.turned else ""
         script.add(f"lassign $centre({device.cell}) cx cy")
         script.add(f"getcell {device.cell}{turn} child $cx $cy parent {units(device.x)} {units(device.y)}")
         script.add(f"identify {device.name}")
@@ -586,7 +634,11 @@ def draw_rows(script, rows):
     for row in rows:
         # Strapped sources and drains
         for device, x in row.strapped:
-            script.paint("metal1", x - STRIP_HALF, row.strap_top - 200, x + STRIP_HALF, device.y - device.w // 2 + 100)
+            if device.lying:
+                top = device.y - device.l // 2 - DIFF_CONTACT
+            else:
+                top = device.y - device.w // 2 + 100
+            script.paint("metal1", x - STRIP_HALF, row.strap_top - 200, x + STRIP_HALF, top)
 
         # Dummy gates to their sources
         for device in row.devices:
@@ -597,22 +649,7 @@ def draw_rows(script, rows):
 
         # Device vias and stubs
         for terminal in row.terminals:
-            device = terminal.device
-            pad = device.y + device.w // 2 + POLY_CONTACT[device.kind]
-            is_gate = terminal.role == "gate"
-            if is_gate and device.l < JOG_LIMIT:
-                # Short gate, via beside the source
-                column = jog_column(device)
-                via_y = pad + JOG_RISE
-                script.paint("metal1", device.x - STRIP_HALF, pad, device.x + STRIP_HALF, via_y + STRIP_HALF)
-                script.paint("metal1", device.x - STRIP_HALF, via_y - STRIP_HALF, column, via_y + STRIP_HALF)
-                script.square("metal1", column, via_y, VIA1_PAD)
-            elif is_gate:
-                via_y = pad + GATE_VIA_RISE
-                script.paint("metal1", device.x - VIA1_PAD, pad - PAD_HALF, device.x + VIA1_PAD, pad + GATE_VIA_TOP)
-            else:
-                via_y = device.y + device.w // 2 - STRIP_VIA_DROP
-            via1(script, terminal.x, via_y)
+            via_y = (lying_via if terminal.device.lying else upright_via)(script, terminal)
             track = row.track_y(terminal.net)
             script.paint("metal2", terminal.x - STUB_WIDTH // 2, via_y, terminal.x + STUB_WIDTH // 2, track)
             via2(script, terminal.x, track)
@@ -626,8 +663,46 @@ def draw_rows(script, rows):
         for net, x in row.ties.items():
             if net in row.tracks:
                 y = row.track_y(net)
-                via2(script, x, y)
-                via1(script, x, y)
+                if net == "vdd" and row.kind == "n":
+                    # Onto the vdd column
+                    via3(script, x, y)
+                else:
+                    via2(script, x, y)
+                    via1(script, x, y)
+
+
+def upright_via(script, terminal):
+    device = terminal.device
+    pad = device.y + device.w // 2 + POLY_CONTACT[device.kind]
+    is_gate = terminal.role == "gate"
+    if is_gate and jogs(device):
+        # Short gate, via beside the source
+        column = jog_column(device)
+        via_y = pad + JOG_RISE
+        script.paint("metal1", device.x - STRIP_HALF, pad, device.x + STRIP_HALF, via_y + STRIP_HALF)
+        script.paint("metal1", device.x - STRIP_HALF, via_y - STRIP_HALF, column, via_y + STRIP_HALF)
+        script.square("metal1", column, via_y, VIA1_PAD)
+    elif is_gate:
+        via_y = pad + GATE_VIA_RISE
+        script.paint("metal1", device.x - VIA1_PAD, pad - PAD_HALF, device.x + VIA1_PAD, pad + GATE_VIA_TOP)
+    else:
+        via_y = device.y + device.w // 2 - STRIP_VIA_DROP
+    via1(script, terminal.x, via_y)
+    return via_y
+
+
+def lying_via(script, terminal):
+    # Strip vias keep their longer metal1 side along the strip, away from the other strip.
+    device = terminal.device
+    if terminal.role == "gate":
+        via1(script, terminal.x, device.y)
+        return device.y
+    offset = device.l // 2 + DIFF_CONTACT
+    y = device.y - offset if terminal.role == "drain" else device.y + offset
+    script.square("metal1", terminal.x, y, VIA1_PAD, VIA1 // 2)
+    script.square("metal2", terminal.x, y, VIA1 // 2, VIA1_PAD)
+    script.square("via1", terminal.x, y, VIA1 // 2)
+    return y
 
 
 def draw_spines(script, spines):
