@@ -30,7 +30,7 @@ CAP_STRIP = (1160, 1640)        # bottom-plate metal4 strip, from the capm edge
 LIE_WIDTH = 20000               # wider devices lie on their side
 UNIT_GROUPS = ("xa1t", "xlb")   # mirror units that leave J's row first when its ends overflow
 A1_SOURCES = ("xa1sa", "xa1sb")
-FILLERS = ("xcv_", "xcc_", "xcx_", "xfv_", "xfj_", "xfc_")     # MOS capacitors, then triode resistors
+FILLERS = ("xcv_", "xcc_", "xcx_", "xca_", "xfv_", "xfj_", "xfc_")     # MOS capacitors, then triode resistors
 ROW_COST = STRAP_TO_DIFF + ROW_TO_TRACK + TRACK_WIDTH + TRACK_TO_STRIP + TAP   # a new row beyond its devices
 
 
@@ -185,12 +185,13 @@ def add_fillers(stack, units, half):
             units = units[count:]
             continue
 
-        # New rows at the region's bottom
-        for row in fresh if series else fresh[:1]:
-            row.name = f"filler_{len(stack.rows)}"
-            stack.centres[row.name] = []
-            (stack.below if kind == "n" else stack.inside).insert(0, row)
-            units = units[len(row.devices):]
+        # A chain longer than a row fills one new row at the region's bottom, and its rest goes round
+        # again, since an existing row often has room for a few units.
+        row = fresh[0]
+        row.name = f"filler_{len(stack.rows)}"
+        stack.centres[row.name] = []
+        (stack.below if kind == "n" else stack.inside).insert(0, row)
+        units = units[len(row.devices):]
 
 
 def plan_rows(devices):
