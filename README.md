@@ -6,7 +6,7 @@ The tool is proven on `si_cell`, a PMOS SI memory cell on SKY130 at 1.8 V that i
 
 ## The cell
 
-`si_cell` follows Fig. 3.1 of the Dynamic Current Mirror Library turned upside down. The memory transistor M1 is a pfet_01v8 in triode, its drain-source voltage held by the folded-cascode amplifier A1 through the cascode M2 at the voltage of a replica of M1. J is a 100 uA nfet_01v8 source, mirrored 1:10 from `ibias`, behind a plain long cascode. The gate switch MS (two 1.75/1 um fingers) and its dummy MSD (one 1.8/1 um finger between them, 0.514 of MS, from the measured split of MS's charge) are nfet_01v8, CM is a MIM capacitor, and transmission gates connect `iin` and `iout` to the node `x`. The core `si_core`, the driver and the top cell are rendered into `cells/si_cell.spice` from `templates/si_cell.sp.j2` and `designs/si_cell_sky130/sizing.yaml`, which records how each size was chosen. The core has these ports.
+`si_cell` follows Fig. 3.1 of the Dynamic Current Mirror Library turned upside down. The memory transistor M1 is a pfet_01v8 in triode, its drain-source voltage held by the folded-cascode amplifier A1 through the cascode M2 at the voltage of a replica of M1. J is a 100 uA nfet_01v8 source, mirrored 1:10 from `ibias`, behind a plain long cascode. The gate switch MS (two 1.75/1 um fingers) and its dummy MSD (one 1.8/1 um finger between them, 0.514 of MS, from the measured split of MS's charge) are nfet_01v8, CM is a MIM capacitor, and transmission gates connect `iin` and `iout` to the node `x`. The core `si_core`, the driver and the top cell are rendered into `cells/si_cell.spice` from `templates/si_cell.sp.j2` and `designs/si_cell_sky130/sizing.yaml`, which records how each size was chosen. The template also offers A1 in units with a compensation capacitor at its output, MOS filters on the VSD reference and on the gate lines of J and its cascode, and a level shift between `x` and MS. They are off in the sizing of `si_cell` and are used by the attempts on the SNR row (`doc/noise_study.md`). The core has these ports.
 
 | Port | Direction | Description |
 |---|---|---|

@@ -41,4 +41,49 @@ For J, whose current enters `x`, the floor formula is a second computation of th
 
 ## Attempts
 
-The three attempts of the plan (A1 and the filters, headroom for J, VSD raised) are not made yet. The snr row stays in `signoff/pending` with the figures of `doc/noise.md`.
+Each attempt is a sizing run of the tool on its own spec file, `almsi size specs/si_core_sky130_aN.yaml --seed 1` with optuna-tpe, 48 candidates in batches of 8 at the six corners. The runs were made from commit 4a56d9e in a separate work tree, the three at once on the machine's eight cores (two, three and three jobs), and took 58 to 64 minutes. The objectives are the held-noise estimate at 0 uA (`noise.held_na`), tau and the supply current, each the worst over the corners. Every operating-point line of `benches.op` is a constraint, with M1's triode margin raised to 50 mV, tau at most 8 ns, K at least 1.5, k_loop at least 1.0, the supply at most 400 uA, and the peaking of the A1 loop at most 3 dB (design review, finding 24). The area is not a constraint of the runs; the drawn size of each chosen point is given below from the layout generator. MS, MSD and the transmission gates keep their signed-off sizes in attempt 1. In attempts 2 and 3 MS is searched and MSD keeps 0.514 of its width. The outputs are in `designs/si_core_sky130_a1`, `_a2` and `_a3` (sizing file, netlist, per-corner table and Pareto table).
+
+No candidate of any attempt met every constraint, so each Pareto front is empty, and the tool chose the candidate least past its bounds. The figures below are those of the chosen points. The SNR is the held-noise estimate averaged over the 50 uA sine (`python3 -m almsi.noise CORNER --sine --netlist designs/si_core_sky130_aN/si_core_sky130_aN.spice`, commit e07af31 with the attempt outputs), because the snr bench could not fit a source to every device of these points (below). THD is the THD deck on the schematic at tt.
+
+| Attempt | Held noise at 0 uA, worst (corner) | SNR over the sine, tt / ss_hot / ss_cold / fs_hot / ff_cold / sf_cold | Supply, worst | THD at tt | Drawn size of si_cell | Lines missed |
+|---|---|---|---|---|---|---|
+| 1 | 255.7 nA (fs_hot) | 44.10 / 44.95 / 46.86 / 42.48 / 43.45 / 47.30 dB | 234.9 uA | -52.2 dB | 80.32 x 175.86 um | j_headroom -0.081 V (sf_cold), K 1.32 (ss_hot), tau 8.57 ns (fs_hot) |
+| 2 | 234.1 nA (fs_hot) | 44.34 / 44.97 / 45.95 / 43.41 / 43.65 / 45.18 dB | 319.0 uA | -62.0 dB | 80.32 x 182.38 um | K 0.96, k_loop 0.61 (ss_hot), tau 11.12 ns (fs_hot) |
+| 3 | 107.7 nA (fs_hot) | 51.67 / 52.11 / 53.52 / 50.00 / 51.36 / 53.55 dB | 385.3 uA | -67.8 dB | not drawn (5 M1 units against 5 replica units do not interleave) | M1 triode margin 0.020 V (sf_cold), A1 swing margin -0.053 V (sf_cold), K 0.92, k_loop 0.69 (ss_hot), tau 11.91 ns (fs_hot) |
+
+The best figure is that of attempt 3: 50.0 dB at fs_hot over the sine (107.7 nA at 0 uA), 6 dB short of the row, from a point that misses five operating-point lines.
+
+### Attempt 1: A1 and the filters
+
+The topology is the present one with A1 in units and three filters, all in the template and off in the sizing of `si_cell`.
+
+- A1's tail is 2 to 14 units of the 10 uA ibias mirror, each folded source half as many pbias units plus one to three, and two to eight NMOS gate capacitors of 6/6 um (gate on vdd, drain and source on A1's output) compensate it. The pair is 10 to 80 um wide.
+- The VSD reference reaches A1 through PMOS devices of 0.42/10 um in triode (gate at vss) into NMOS gate capacitors of 6/6 um. J's gate line runs through NMOS devices in triode (gate at vdd) into J's own gates, and J's cascode gate line through PMOS devices in triode into NMOS gate capacitors. MOS devices stand in for the poly resistor of the plan because ngspice does not count the body noise of the kit's high-value poly resistor (`almsi:noise:poly_body`), while it counts the channel noise of a MOS device.
+- A hand point of this kind at commit 4a56d9e (A1 at 120 uA, a 60/1 um pair, four compensation units) gave 109.7 nA at tt and 122.0 nA at fs_hot. Without the compensation the same point left M1 0.003 V of triode margin at sf_cold, its A1 loop oscillated, and THD at tt was -15.1 dB.
+
+The run chose a point with only 20 uA in A1's tail. Ten of the 48 candidates kept 50 mV of triode margin at sf_cold, and each of them left J's cascode out of saturation there (read from the operating-point logs of the run), because the margin lowers the gate at +50 uA by about three times its rise, and J sits below the gate. The run was limited by that headroom, as section 1.6 of the almsi architecture foresees for lever 1 alone. A1's pair, mirror and sources make 87% of the held noise of the chosen point at fs_hot (0 uA), J 6.2% and M1 1.5%.
+
+### Attempt 2: headroom for J
+
+An NMOS follower (`xls`, 1 to 6 units, biased by 2 to 8 units of the ibias mirror `xlb`) joins x to MS, so x sits one follower Vgs (0.6 to 0.8 V) above the gate of M1 in the sample phase. J and its cascode get that headroom, and the ibias mirror unit, and with it J, is searched into strong inversion. The follower does not load x with CM, so NMOS gate capacitors at x (`xcx`, 2 to 16 units of 6/6 um) make x the dominant pole of the sample loop, and `benches.op` reads K of that loop from the two-port as g / 2 sqrt(Cd / (C gm gt)). The change was reviewed before the runs (design review, third round, findings 24 to 32).
+
+The chosen point meets every headroom line with room (J's cascode 0.054 V, J 0.235 V, M2 0.108 V), but the sample loop is underdamped at every corner (K 0.96 to 1.48, k_loop 0.61 to 0.93) and tau reaches 11.1 ns at fs_hot. With the memory capacitance behind the follower and MS, the damping asks for a large capacitance at x against a small one at the gate, while tau asks for a small one at x. No candidate met both, and 48 candidates over 30 variables did not find where they meet, if they meet at all.
+
+### Attempt 3: VSD raised
+
+Attempt 2 with the VSD replica at 5 to 8 units in series instead of 3 to 5. At the chosen point (5 units) J and its cascode keep 0.17 V and more, the held noise falls to 73.9 to 111.8 nA over the sine, and M1 and J make 6.4% and 15.5% of it at fs_hot. The point misses M1's triode margin at sf_cold (0.020 V), A1's output swing there (-0.053 V), and, as in attempt 2, the damping and tau of the sample loop. None of the 48 candidates kept 50 mV of triode margin at sf_cold, so the raised VSD was paid for with the margin, as finding 21 of the architecture's design review says it must be unless gm and CM move with it. A1's pair still makes 44% of the held noise at fs_hot, J 15.5%, A1's sources and mirror 24% and M1 6.4%.
+
+### What limits the row
+
+- Lever 1 alone cannot keep 50 mV of triode margin and J's headroom at sf_cold together.
+- The level shift frees the headroom, but the sample loop it makes is a different two-pole loop, and no candidate of the runs met tau and its damping together.
+- At the best point the noise conductance at x is still several times the 2.53 mA/V that 56 dB allows, most of it A1's input pair reaching the drain of M1 through gds.
+
+Three attempts do not yet show the row out of reach. They are searches of 48 candidates, none feasible, and their chosen points are not the least noise that a feasible point could reach. The snr row stays in `signoff/pending` with the present cell's figure.
+
+### Not done
+
+- `si_cell` is not resized to any attempt, because no attempt is feasible.
+- The snr bench fails on the three chosen points. The thermal density of A1's 42 to 50 um input devices lies 12.1% off the white fit at 1 GHz (attempt 1, tt), more than the 10% that the bench allows, so no source is written. The SNR above is the estimate only.
+- Attempt 3's chosen point cannot be drawn yet. The layout interleaves M1 with its replica symmetrically, and five units against five do not fit.
+- The signoff `out_of_reach` field cannot be given to the snr row from the project's configuration, because the row lives in the locked limits file and a second row of the same name is refused.
