@@ -43,7 +43,7 @@ For J, whose current enters `x`, the floor formula is a second computation of th
 
 Each attempt is a sizing run of the tool on its own spec file, `almsi size specs/si_core_sky130_aN.yaml --seed 1` with optuna-tpe, 48 candidates in batches of 8 at the six corners. The runs were made from commit 4a56d9e in a separate work tree, the three at once on the machine's eight cores (two, three and three jobs), and took 58 to 64 minutes. The objectives are the held-noise estimate at 0 uA (`noise.held_na`), tau and the supply current, each the worst over the corners. Every operating-point line of `benches.op` is a constraint, with M1's triode margin raised to 50 mV, tau at most 8 ns, K at least 1.5, k_loop at least 1.0, the supply at most 400 uA, and the peaking of the A1 loop at most 3 dB (design review, finding 24). The area is not a constraint of the runs; the drawn size of each chosen point is given below from the layout generator. MS, MSD and the transmission gates keep their signed-off sizes in attempt 1. In attempts 2 and 3 MS is searched and MSD keeps 0.514 of its width. The outputs are in `designs/si_core_sky130_a1`, `_a2` and `_a3` (sizing file, netlist, per-corner table and Pareto table).
 
-No candidate of any attempt met every constraint, so each Pareto front is empty, and the tool chose the candidate least past its bounds. The figures below are those of the chosen points. The SNR is the held-noise estimate averaged over the 50 uA sine (`python3 -m almsi.noise CORNER --sine --netlist designs/si_core_sky130_aN/si_core_sky130_aN.spice`, commit e07af31 with the attempt outputs), because the snr bench could not fit a source to every device of these points (below). THD is the THD deck on the schematic at tt.
+No candidate of any attempt met every constraint, so each Pareto front is empty, and the tool chose the candidate least past its bounds. The figures below are those of the chosen points. The SNR is the held-noise estimate averaged over the 50 uA sine (`python3 -m almsi.noise CORNER --sine --netlist designs/si_core_sky130_aN/si_core_sky130_aN.spice`, run at commit f20c522 on the attempt outputs that commit 89b10e8 holds), because the snr bench could not fit a source to every device of these points (below). THD is the THD deck on the schematic at tt.
 
 | Attempt | Held noise at 0 uA, worst (corner) | SNR over the sine, tt / ss_hot / ss_cold / fs_hot / ff_cold / sf_cold | Supply, worst | THD at tt | Drawn size of si_cell | Lines missed |
 |---|---|---|---|---|---|---|
