@@ -486,13 +486,20 @@ class Estimate(HeldFigures):
     def gate_uv(self):
         return math.sqrt(integrate(self.frequency, self.sample_total)) * 1e6
 
+    def state_gains(self, index):
+        """Held output per amp injected across a group: through the sampled gate, and in the hold state."""
+        return self.gate_gain * self.sample_gains[index], self.hold_gains[index]
+
+    def reach(self, index):
+        """Power of a group's two transfers to the held output, the weight of current_density."""
+        return sum(np.abs(gain) ** 2 for gain in self.state_gains(index))
+
     def current_psd(self, index, part):
         """Drain-source current density of a group, read from both states; zero for a shorted group."""
         if shorted(self.groups[index]):
             return np.zeros(len(self.frequency))
-        gains = (self.gate_gain * self.sample_gains[index], self.hold_gains[index])
         densities = (self.gate_gain ** 2 * self.gate_psd[part][index], self.output_psd[part][index])
-        return current_density(densities, gains)
+        return current_density(densities, self.state_gains(index))
 
 
 def estimate(header, netlist, work, corner_name, names=None, timeout_s=TIMEOUT_S, iin_ua=0):

@@ -53,7 +53,7 @@ def readable(result, index):
     Behind a filter the transfer falls by 70 dB and more, and there the density is the ratio of two
     vanishing figures (35% off for the filtered VSD reference at 224 MHz), while the source adds nothing.
     """
-    reach = np.abs(result.gate_gain * result.sample_gains[index]) ** 2 + np.abs(result.hold_gains[index]) ** 2
+    reach = result.reach(index)
     return reach >= READ_RANGE * reach.max()
 
 
