@@ -1,6 +1,7 @@
 import argparse
 import dataclasses
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +9,9 @@ from .evaluate import RunAborted
 from .netlist import shown_path
 from .optimize import OPTIMIZERS
 from .spec import SpecError, load_spec
+
+TEMPLATE = "templates/si_cell.sp.j2"
+CONFIGURATION = "signoff/si_cell.toml"
 
 
 def size_command(arguments):
@@ -52,6 +56,54 @@ def size_command(arguments):
     return 0
 
 
+def commit_text():
+    """The commit of the working tree, and whether it has uncommitted changes, for a report's first lines."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return f"{head} with uncommitted changes" if changed else head
+
+
+def montecarlo_command(arguments):
+    from .montecarlo import DEFAULT_BENCHES, MonteCarloError, plan, run, write_report
+
+    try:
+        chosen = plan(arguments.design, arguments.template, arguments.configuration, arguments.corner,
+                      arguments.samples, arguments.seed, arguments.bench or DEFAULT_BENCHES)
+    except MonteCarloError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    jobs = arguments.jobs or len(os.sched_getaffinity(0))
+    if jobs < 1:
+        print("error: --jobs must be at least 1", file=sys.stderr)
+        return 2
+
+    command = (f"almsi montecarlo {shown_path(arguments.design)} --samples {chosen.samples} --seed {chosen.seed} "
+               f"--corner {chosen.corner.name}")
+    if arguments.template != TEMPLATE:
+        command += f" --template {shown_path(arguments.template)}"
+    if arguments.configuration != CONFIGURATION:
+        command += f" --configuration {shown_path(arguments.configuration)}"
+    if arguments.bench:
+        command += "".join(f" --bench {bench}" for bench in arguments.bench)
+    try:
+        samples = run(chosen, list(range(1, chosen.samples + 1)), Path(arguments.work) / "montecarlo", jobs)
+    except RunAborted as error:
+        print(f"error: run stopped: {error}", file=sys.stderr)
+        return 1
+    try:
+        write_report(chosen, samples, command, commit_text(), chosen.design)
+    except MonteCarloError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    failed = sum(1 for sample in samples if sample.failure is not None)
+    print(f"{len(samples)} samples, {failed} failed; report in {chosen.design / 'montecarlo.md'} and montecarlo.csv")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="almsi", description="Size current-mode sampled circuits with batch ngspice.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -67,6 +119,20 @@ def main(argv=None):
     sizing.add_argument("--storage", help="an Optuna RDB URL shared by several workers (not byte-reproducible)")
     sizing.add_argument("--worker", type=int, default=0, help="this worker's index in a shared study")
     sizing.set_defaults(run=size_command)
+
+    sampling = commands.add_parser("montecarlo", help="mismatch samples of a sized design, each a fresh ngspice run")
+    sampling.add_argument("design", help="design folder holding sizing.yaml; the report is written there")
+    sampling.add_argument("--samples", type=int, required=True, help="number of mismatch samples, at least 2")
+    sampling.add_argument("--seed", type=int, required=True, help="run seed; each sample's seed comes from it and its index")
+    sampling.add_argument("--corner", default="tt", help="a corner of the configuration (default: tt)")
+    sampling.add_argument("--template", default=TEMPLATE, help=f"SPICE template of the design (default: {TEMPLATE})")
+    sampling.add_argument("--configuration", default=CONFIGURATION,
+                          help=f"signoff configuration with the corners and rows (default: {CONFIGURATION})")
+    sampling.add_argument("--bench", action="append", help="module:function of a bench, repeated "
+                          "(default: the pairs, supply, error and settle benches of si_cell)")
+    sampling.add_argument("--jobs", type=int, help="simulations at once (default: the cores this command may use)")
+    sampling.add_argument("--work", default="build/almsi", help="run folders, under montecarlo/")
+    sampling.set_defaults(run=montecarlo_command)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -5,6 +5,9 @@ import tomllib
 from pathlib import Path
 
 
+NUMBER_TEXT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
 class KitError(ValueError):
     pass
 
@@ -20,6 +23,7 @@ class Kit:
     processes: tuple[str, ...]
     passives: tuple[str, ...]     # allowed res and cap corners
     environment: tuple[tuple[str, str], ...] = ()
+    matching: str = ""            # file under $PDK_ROOT with each device's threshold matching constant
 
     def library_path(self):
         return pdk_root() / self.library
@@ -39,6 +43,7 @@ KITS = {
         processes=("tt", "ss", "ff", "sf", "fs"),
         passives=("typ", "low", "high"),
         environment=(("PDK", "sky130A"),),
+        matching="sky130A/libs.tech/combined/continuous/models_global.spice",
     ),
     "ihp-sg13g2": Kit(
         name="ihp-sg13g2",
@@ -234,6 +239,29 @@ def check_corner(kit, corner):
         raise KitError(f"corner {corner.name}: on {kit.name} res and cap are either both typ or both low or high")
 
 
+# MATCHING
+
+def vt_matching(kit, model):
+    """The kit's threshold matching constant of one device in V um: the standard deviation of its own
+    threshold shift is this over the square root of W L in um2, and that of a pair's difference is sqrt(2)
+    times as large."""
+    kit = get_kit(kit)
+    if not kit.matching:
+        raise KitError(f"{kit.name}: no matching constants are read on this kit")
+    path = pdk_root() / kit.matching
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise KitError(f"{kit.name}: no matching file at {path}") from None
+    found = re.findall(rf"^\+?\s*sw_mm_vth0_{re.escape(model)}\s*=\s*({NUMBER_TEXT})\s*(?:;|$)", text, re.M)
+    if len(found) != 1:
+        raise KitError(f"{path}: {len(found)} threshold matching constants of {model}, not one")
+    value = float(found[0])
+    if not value > 0:
+        raise KitError(f"{path}: the threshold matching constant of {model} is {value!r}")
+    return value
+
+
 # MODEL HEADERS
 
 def library_section(path, section):
@@ -295,15 +323,27 @@ def ihp_models(kit, corner, mismatch):
     return lines
 
 
-def corner_header(kit, corner, mismatch=False):
+def corner_header(kit, corner, mismatch=False, seed=None):
+    """Models, temperature and vdd of a corner; with mismatch, the kit's mismatch sections and the seed of
+    the sample, since a draw without a seed cannot be repeated."""
     kit = get_kit(kit)
     corner = as_corner(corner)
     check_corner(kit, corner)
+    if mismatch and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise KitError(f"a mismatch sample needs a whole seed of 1 or more, not {seed!r}")
 
-    if kit.name == "sky130A":
-        lines = sky130_models(kit, corner, mismatch)
-    else:
-        lines = ihp_models(kit, corner, mismatch)
+    try:
+        if kit.name == "sky130A":
+            lines = sky130_models(kit, corner, mismatch)
+        else:
+            lines = ihp_models(kit, corner, mismatch)
+    except KitError as error:
+        if not mismatch:
+            raise
+        raise KitError(f"{kit.name} has no mismatch models for process {corner.process}: {error}") from None
 
-    lines = [f"* corner {corner}", *lines, f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines = [f"* corner {corner}", *lines]
+    if mismatch:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"

@@ -87,7 +87,9 @@ def failed_measures(text):
 
 
 def error_lines(text):
-    return [line.strip() for line in text.splitlines() if ERROR.search(line) and not FAILED_MEASURE.search(line)]
+    # ngspice echoes the deck's title after "Circuit:", and a title may well name an error bench.
+    return [line.strip() for line in text.splitlines()
+            if ERROR.search(line) and not FAILED_MEASURE.search(line) and not line.lstrip().startswith("Circuit:")]
 
 
 # RUNS
@@ -182,10 +184,12 @@ def run_deck(text, folder, name, timeout_s, kit=None, expect=()):
 
 # BENCH DECKS
 
-def bench_deck(deck, corner, kit, netlist):
-    """A bench deck as signoff runs it on the schematic: title line, corner, cells, then the bench."""
+def bench_deck(deck, corner, kit, netlist, seed=None):
+    """A bench deck as signoff runs it on the schematic: title line, corner, cells, then the bench. A seed
+    makes it one mismatch sample, drawn from the kit's mismatch models."""
     text = Path(deck).read_text()
     title, _, body = text.partition("\n")
     if not title.startswith("*") or not body.strip():
         raise SimulationError(f"{deck}: a bench deck starts with a title line and has a body")
-    return "\n".join([title, corner_header(kit, corner), Path(netlist).read_text(), body])
+    header = corner_header(kit, corner, mismatch=seed is not None, seed=seed)
+    return "\n".join([title, header, Path(netlist).read_text(), body])

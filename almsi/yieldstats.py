@@ -3,7 +3,7 @@ import numbers
 
 from scipy.special import erfinv
 
-from .inputs import between_0_and_1, number, positive
+from .inputs import between_0_and_1, non_negative, number, positive
 
 THREE_SIGMA_YIELD = 0.9973
 PAIR_COUNT_TOLERANCE = 1e-9       # relative, absorbs rounding before the ceiling
@@ -33,6 +33,24 @@ def pair_sigma(area: float, a_mismatch: float) -> float:
     area = positive("area (um2)", area)
     a_mismatch = positive("mismatch coefficient (fraction*um)", a_mismatch)
     return a_mismatch / math.sqrt(area)
+
+
+def current_coefficient(gm_over_id: float, a_vt: float, a_beta: float = 0.0) -> float:
+    """Combinational Mismatch Reduction, eq. 58, the current matching coefficient of a pair in fraction*um
+    from gm/ID in 1/V, the threshold coefficient a_vt in V*um and the current-factor coefficient a_beta in
+    fraction*um, all of a pair."""
+    gm_over_id = positive("gm/ID (1/V)", gm_over_id)
+    a_vt = positive("threshold matching coefficient (V*um)", a_vt)
+    a_beta = non_negative("current-factor matching coefficient (fraction*um)", a_beta)
+    return math.hypot(a_beta, gm_over_id * a_vt)
+
+
+def pair_area(area_a: float, area_b: float) -> float:
+    """The area in um2 of each device of an equal pair with the same mismatch as a pair of areas area_a and
+    area_b, as eq. 57 of the Combinational Mismatch Reduction takes one area for both sides."""
+    area_a = positive("area of one side (um2)", area_a)
+    area_b = positive("area of the other side (um2)", area_b)
+    return 2.0 / (1.0 / area_a + 1.0 / area_b)
 
 
 def pair_probability(x: float, area: float, a_mismatch: float) -> float:

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from almsi.kits import Corner, KitError, available_kits, bound_text, corner_header, get_kit, load_corners, load_rows, row_bound
+from almsi.kits import (Corner, KitError, available_kits, bound_text, corner_header, get_kit, load_corners, load_rows,
+                        row_bound, vt_matching)
 from almsi.ngspice import run_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -144,8 +145,44 @@ def test_passive_corner_is_swapped_in():
 
 
 def test_mismatch_section():
-    header = corner_header("sky130A", Corner("tt", "tt", 1.8, 27), mismatch=True)
+    header = corner_header("sky130A", Corner("tt", "tt", 1.8, 27), mismatch=True, seed=12)
     assert ".param MC_MM_SWITCH=1" in header
+    assert ".option seed=12" in header
+    assert ".option seed" not in corner_header("sky130A", Corner("tt", "tt", 1.8, 27))
+
+
+@pytest.mark.parametrize("seed", [None, 0, -1, 2.0, True])
+def test_mismatch_without_a_whole_seed_fails(seed):
+    with pytest.raises(KitError, match="seed"):
+        corner_header("sky130A", Corner("tt", "tt", 1.8, 27), mismatch=True, seed=seed)
+
+
+def test_ihp_mismatch_sections():
+    header = corner_header("ihp-sg13g2", Corner("ss", "ss", 1.08, 85, "wcs", "wcs"), mismatch=True, seed=3)
+    sections = re.findall(r'^\.lib "[^"]+" (\S+)$', header, re.M)
+    assert sections == ["mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch"]
+
+
+def test_threshold_matching_constants_of_sky130():
+    assert vt_matching("sky130A", "sky130_fd_pr__nfet_01v8") == 3.356e-3
+    assert vt_matching("sky130A", "sky130_fd_pr__pfet_01v8") == 5.856e-3
+    with pytest.raises(KitError, match="0 threshold matching constants"):
+        vt_matching("sky130A", "sky130_fd_pr__nfet_nothing")
+
+
+def test_matching_constants_are_not_read_on_ihp():
+    with pytest.raises(KitError, match="no matching constants"):
+        vt_matching("ihp-sg13g2", "sg13_lv_nmos")
+
+
+def test_a_garbled_matching_constant_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    (folder / "continuous").mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text(".lib tt\n.endl tt\n")
+    (folder / "continuous" / "models_global.spice").write_text("+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.3.5 ; Nmos VT\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="0 threshold matching constants"):
+        vt_matching("sky130A", "sky130_fd_pr__nfet_01v8")
 
 
 def test_ihp_header():

@@ -139,3 +139,14 @@ def test_ihp_kit_start_up_file_is_placed_beside_the_deck(tmp_path):
     results = run_deck(text, tmp_path, "ihp_nmos", 60, kit="ihp-sg13g2", expect=["idrain"])
     assert "psp103" in (tmp_path / "ihp_nmos" / ".spiceinit").read_text()
     assert 1e-6 < results["idrain"] < 1e-3
+
+
+def test_a_title_that_names_an_error_bench_is_no_error(tmp_path):
+    text = "* transmission error: five levels\nR1 in 0 1k\nV1 in 0 1\n.control\nop\nprint v(in)\n.endc\n.end\n"
+    assert run_deck(text, tmp_path, "titled", 60, expect=["v(in)"])["v(in)"] == 1.0
+
+
+def test_an_error_after_the_title_still_fails(tmp_path):
+    text = "* transmission error bench\nR1 in 0 1k\nV1 in 0 1\nX1 in 0 nothing\n.op\n.end\n"
+    with pytest.raises(SimulationError):
+        run_deck(text, tmp_path, "titled_broken", 60)

@@ -5,8 +5,10 @@ import pytest
 from scipy.special import erfinv
 
 from almsi.yieldstats import (
+    current_coefficient,
     improvement,
     improvement_3sigma,
+    pair_area,
     pair_probability,
     pair_sigma,
     pairs_for_improvement,
@@ -293,3 +295,34 @@ def test_improvement_beyond_float_range_refused():
 def test_bad_pair_count_for_ceiling_refused(value):
     with pytest.raises(ValueError, match="pair count"):
         whole_pairs(value)
+
+
+# EQ. 58 AND UNEQUAL SIDES
+
+def test_current_coefficient_by_hand():
+    """gm/ID 10 /V and A_Vt 3 mV um give 3% um; with A_beta 4% um the root of the squares is 5% um."""
+    assert current_coefficient(10.0, 0.003) == pytest.approx(0.03)
+    assert current_coefficient(10.0, 0.003, 0.04) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 0.003), (10.0, -0.003), (10.0, 0.003, -0.01), (None, 0.003), ("10", 0.003)])
+def test_current_coefficient_refuses_garbled_input(arguments):
+    with pytest.raises(ValueError):
+        current_coefficient(*arguments)
+
+
+def test_pair_area_of_equal_sides_is_their_area():
+    assert pair_area(10.0, 10.0) == pytest.approx(10.0)
+
+
+def test_pair_area_of_a_1_to_10_mirror_in_both_orders():
+    """24 um2 against 240 um2: the mismatch of the ratio is that of two 43.6 um2 devices."""
+    assert pair_area(24.0, 240.0) == pytest.approx(2 / (1 / 24 + 1 / 240))
+    assert pair_area(240.0, 24.0) == pair_area(24.0, 240.0)
+    assert pair_sigma(pair_area(24.0, 240.0), 0.01) == pytest.approx(0.01 * math.sqrt((1 / 24 + 1 / 240) / 2))
+
+
+@pytest.mark.parametrize("sides", [(0.0, 10.0), (10.0, -1.0), (None, 10.0)])
+def test_pair_area_refuses_garbled_input(sides):
+    with pytest.raises(ValueError):
+        pair_area(*sides)
