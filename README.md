@@ -1,6 +1,6 @@
 # almsi
 
-almsi sizes current-mode sampled circuits, such as switched-current (SI) memory cells, by running batch ngspice at every corner of a signoff configuration under an optimizer. A spec file names a Jinja2 SPICE template, the kit, the corners, the variables with their ranges, the targets and the objectives, and the tool writes a sized netlist, its sizing file and a per-corner table, every figure from a fresh simulation. Each simulation runs as its own `ngspice -b` process with one thread. Five optimizers are offered (Optuna's TPE, NSGA-II and random samplers, pymoo's NSGA-II and SciPy's differential evolution), the first batch can come from the design equations, and each run writes the Pareto table of its objectives. The Monte Carlo report is not built yet and stands in `signoff/pending`.
+almsi sizes current-mode sampled circuits, such as switched-current (SI) memory cells, by running batch ngspice at every corner of a signoff configuration under an optimizer. A spec file names a Jinja2 SPICE template, the kit, the corners, the variables with their ranges, the targets and the objectives, and the tool writes a sized netlist, its sizing file and a per-corner table, every figure from a fresh simulation. Each simulation runs as its own `ngspice -b` process with one thread. Five optimizers are offered (Optuna's TPE, NSGA-II and random samplers, pymoo's NSGA-II and SciPy's differential evolution), the first batch can come from the design equations, and each run writes the Pareto table of its objectives. `almsi montecarlo` writes a short mismatch report of a sized design.
 
 The tool is proven on `si_cell`, a PMOS SI memory cell on SKY130 at 1.8 V that is laid out in full with our own generator. It is not signed off yet: `signoff run` passes DRC, LVS and extraction of both cells, the error, error_mismatch, settle, THD, idd, area and gap rows and its four faults, and ends with SIGNOFF OPEN because the snr bench gives 37.2 to 40.5 dB against the 56 dB of the SNR row (CI of commit e64fe42 on two cores, 53 min 0 s, while other jobs ran on the machine's other six cores). Only SIGNOFF PASS is a sign-off.
 
@@ -57,6 +57,14 @@ The outputs are `sizing.yaml` (each searched value with the trial and command th
 `designs/si_core_sky130/` holds the run under the spec's optimizer (optuna-tpe), and `designs/si_core_sky130-optuna-nsga2/`, `-pymoo-nsga2/` and `-scipy-de/` the runs under the other three, all with seed 1, started at commit dbff747, whose spec minimises the held-noise estimate at 0 uA (`noise.held_na`). They chose trials 74 (optuna-tpe, 382.2 nA at the worst corner), 77 (optuna-nsga2, 372.3 nA), 85 (pymoo-nsga2, 433.0 nA) and 71 (scipy-de, 404.9 nA), all worst at fs_hot. In all four the supply current stays at 215.1 to 215.2 uA, because the spec does not search the bias of A1 or J, so the fronts trade noise against settling only; `signoff/pending` lists this. `python3 -m almsi.benchmark SPEC --write doc/performance.md` counts the simulations to the first feasible point with and without the analytic start, and times one batch on one core against all cores given. The page that it writes names its command and commit.
 
 The corners are built exactly as signoff builds them, passive corners included, and a test compares a MIM capacitance from almsi with `signoff sim` at ss_hot. With ihp-sg13g2, every run has `PDK=ihp-sg13g2` in its environment and the kit's `.spiceinit` beside the deck, and its corners come from the `cornerMOSlv.lib` sections.
+
+## Monte Carlo
+
+`almsi montecarlo DESIGN --samples N --seed S [--corner tt]` simulates N mismatch samples of the design in the folder `DESIGN`, rendered from its `sizing.yaml` and the template (by default `templates/si_cell.sp.j2`) at a corner of the configuration (by default `signoff/si_cell.toml`). Every bench of every sample is its own `ngspice -b` run with the kit's mismatch sections (`tt_mm` and the like on sky130, `mos_tt_mismatch` and the like on ihp-sg13g2) and `.option seed` taken from the run seed and the sample index, so a sample gives the same figures alone or in a batch, and the same seed gives the same report byte for byte. The runs share the process pool, one folder each under `build/almsi/montecarlo/`. A sample count below 2, a folder without a sizing file, or a kit without mismatch models fails before any simulation. A sample that ngspice aborts is listed with its log and counted as failed.
+
+The benches of `si_cell` (`benches/mismatch.py`) are the error, settle and supply decks of the signoff configuration and a pairs bench. The pairs bench reads the operating point in the sample state and gives the current mismatch of J against the ibias diode it mirrors (from the drain currents) and of M1 against its VSD replica (from the mean threshold difference times gm/ID of M1). `montecarlo.md` and `montecarlo.csv` in the design folder give the mean, sigma and worst sample of each figure, and the samples past each specification row. The sigma of each pair is compared with eqs. 57 and 58 of the Combinational Mismatch Reduction, from the kit's threshold matching constant and the drawn areas, and the share of samples within 1% with eq. 59.
+
+The report of `si_cell` (`designs/si_cell_sky130/montecarlo.md`, 100 samples at tt, run at commit c93627e) has no sample past a binding row. The error is 0.174% of full scale on average, 0.265% at worst. The sigma of J against its reference is 0.91% against 1.11% by eq. 57, and that of M1 against its replica 0.92% against 1.01%.
 
 ## Benches
 
