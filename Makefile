@@ -12,7 +12,7 @@ setup:
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 size:
-	$(PYTHON) -m almsi.cli size specs/si_core_sky130.yaml --seed 1
+	$(PYTHON) -m almsi.cli size specs/si_core_sky130.yaml --seed 1 --replace
 
 netlists:
 	$(PYTHON) -m almsi.netlist $(SIZING) $(TEMPLATE) cells/si_cell.spice

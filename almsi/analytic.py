@@ -156,6 +156,12 @@ def noise_power(temperature, gm, cg, terms):
     return total_psd(*densities) * noise_bandwidth(gm, cg)
 
 
+def band_noise_power(psd, bandwidth):
+    """Noise current power of a density taken as flat over a noise bandwidth, the step from eq. 2.25 and 2.26
+    to eq. 2.27 of the Dynamic Current Mirror Library (A^2 from A^2/Hz and Hz)."""
+    return positive("psd", psd) * positive("bandwidth", bandwidth)
+
+
 def rms_noise(power):
     """RMS noise current, eq. 2.28 (A)."""
     return math.sqrt(positive("power", power))

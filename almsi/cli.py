@@ -6,10 +6,12 @@ import sys
 from pathlib import Path
 
 from .evaluate import RunAborted
+from .workers import Stopped
 from .netlist import shown_path
 from .optimize import OPTIMIZERS
 from .spec import SpecError, load_spec
 
+NO_FEASIBLE_POINT = 3
 TEMPLATE = "templates/si_cell.sp.j2"
 CONFIGURATION = "signoff/si_cell.toml"
 
@@ -21,6 +23,9 @@ def size_command(arguments):
         print(f"error: {error}", file=sys.stderr)
         return 2
     if arguments.seed is not None:
+        if arguments.seed < 0:
+            print(f"error: --seed must not be negative, not {arguments.seed}", file=sys.stderr)
+            return 2
         spec = dataclasses.replace(spec, seed=arguments.seed)
     output = spec.name
     if arguments.optimizer is not None and arguments.optimizer != spec.optimizer:
@@ -40,19 +45,30 @@ def size_command(arguments):
         command += f" --optimizer {spec.optimizer}"
     if arguments.storage:
         command += f" --storage {arguments.storage} --worker {arguments.worker}"
-    from .size import size
+    from .size import RunRefused, missed_targets, size
 
     try:
         number, chosen, told, cache = size(spec, command, jobs, Path(arguments.work), Path(arguments.designs),
-                                           arguments.storage, arguments.worker, output)
+                                           arguments.storage, arguments.worker, output, arguments.resume,
+                                           arguments.replace)
+    except RunRefused as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     except RunAborted as error:
         print(f"error: run stopped: {error}", file=sys.stderr)
         return 1
+    except Stopped as error:
+        print(f"error: {error}; the workers and their ngspice runs were ended", file=sys.stderr)
+        return 128 + error.signum
     failed = sum(1 for _, measured in told if measured.failure is not None)
     feasible = sum(1 for _, measured in told if measured.failure is None and measured.feasible(spec))
     print(f"{len(told)} candidates: {feasible} feasible, {failed} failed; trial {number} chosen"
           f"{'' if chosen.feasible(spec) else ' (not feasible)'}; outputs in {Path(arguments.designs) / output}")
     print(f"{cache.runs} simulations run and {cache.hits} taken from the cache, besides those of the chosen point and the front")
+    if not chosen.feasible(spec):
+        print(f"no feasible point: trial {number}, the one least past its bounds, misses "
+              f"{len(missed_targets(spec, chosen))} of {len(spec.targets)} targets, and its files say so")
+        return NO_FEASIBLE_POINT
     return 0
 
 
@@ -94,6 +110,9 @@ def montecarlo_command(arguments):
     except RunAborted as error:
         print(f"error: run stopped: {error}", file=sys.stderr)
         return 1
+    except Stopped as error:
+        print(f"error: {error}; the workers and their ngspice runs were ended", file=sys.stderr)
+        return 128 + error.signum
     try:
         write_report(chosen, samples, command, commit_text(), chosen.design)
     except MonteCarloError as error:
@@ -118,6 +137,9 @@ def main(argv=None):
     sizing.add_argument("--designs", default="designs", help="where the outputs go, one folder per spec name")
     sizing.add_argument("--storage", help="an Optuna RDB URL shared by several workers (not byte-reproducible)")
     sizing.add_argument("--worker", type=int, default=0, help="this worker's index in a shared study")
+    sizing.add_argument("--resume", action="store_true", help="go on with a stopped run of the same seed: the "
+                        "optimizer is replayed from its seed and finished simulations come from the cache")
+    sizing.add_argument("--replace", action="store_true", help="start anew over an earlier run and its outputs")
     sizing.set_defaults(run=size_command)
 
     sampling = commands.add_parser("montecarlo", help="mismatch samples of a sized design, each a fresh ngspice run")

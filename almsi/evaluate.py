@@ -29,14 +29,14 @@ class Measured:
         return [self.worst(spec, figure)[0] for figure in spec.objectives]
 
     def violations(self, spec):
-        """One entry per target, positive by how far past its bound (relative to the bound), never above 0 when met."""
-        found = []
-        for target in spec.targets:
-            value, _ = self.worst(spec, target.figure)
-            bound = target.low if target.low is not None else target.high
-            scale = abs(bound) if bound else 1.0
-            found.append(-margin(value, target.low, target.high) / scale)
-        return found
+        """One entry per target: how far past its bound, in units of the target's scale, and never above 0 when met."""
+        return [-margin(self.worst(spec, target.figure)[0], target.low, target.high) / target.scale
+                for target in spec.targets]
+
+    def shortfall(self, spec):
+        """(targets missed, sum of their scaled shortfalls), which ranks points that meet not every target."""
+        past = [value for value in self.violations(spec) if value > 0]
+        return len(past), sum(past)
 
     def meets(self, spec, target):
         return margin(self.worst(spec, target.figure)[0], target.low, target.high) >= 0

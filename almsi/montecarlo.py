@@ -1,4 +1,3 @@
-import concurrent.futures
 import csv
 import dataclasses
 import hashlib
@@ -13,6 +12,7 @@ from .evaluate import RunAborted
 from .kits import KitError, corner_header, load_corners, load_rows
 from .netlist import SizingError, load_sizing, render
 from .ngspice import SimulationError, SimulationTimeout
+from .workers import process_pool
 from .yieldstats import current_coefficient, pair_area, pair_probability, pair_sigma
 
 DEFAULT_BENCHES = ("benches.mismatch:pairs", "benches.mismatch:supply", "benches.mismatch:error",
@@ -132,7 +132,7 @@ def run(plan_, indices, work, jobs):
     netlist.write_text(plan_.netlist_text)
 
     jobs_ = []
-    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+    with process_pool(jobs) as pool:
         for index in indices:
             seed = sample_seed(plan_.seed, index)
             for bench in plan_.benches:

@@ -94,6 +94,16 @@ def error_lines(text):
 
 # RUNS
 
+RUNNING = set()               # process groups of this process's ngspice runs
+
+
+def kill_running():
+    for group in list(RUNNING):
+        try:
+            os.killpg(group, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
 def startup_text(kit):
     lines = []
     if kit is not None:
@@ -154,6 +164,7 @@ def run_deck(text, folder, name, timeout_s, kit=None, expect=()):
         errors="replace",
         start_new_session=True,
     )
+    RUNNING.add(process.pid)
     try:
         output, _ = process.communicate(timeout=timeout_s)
     except subprocess.TimeoutExpired:
@@ -161,6 +172,8 @@ def run_deck(text, folder, name, timeout_s, kit=None, expect=()):
         output, _ = process.communicate()
         log.write_text(output + f"\nalmsi: stopped after {timeout_s} s\n")
         raise SimulationTimeout(f"ngspice ran past {timeout_s} s on {deck}; log {log}", deck, log) from None
+    finally:
+        RUNNING.discard(process.pid)
     log.write_text(output)
 
     # CHECKS

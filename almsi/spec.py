@@ -44,6 +44,7 @@ class Bench:
 class Start:
     python: str                         # module:function(spec, count, seed, work) -> list of values
     count: int
+    conditions: dict = dataclasses.field(default_factory=dict)   # name -> number or tuple of numbers, the cell's
 
 
 @dataclasses.dataclass(frozen=True)
@@ -52,6 +53,7 @@ class Target:
     low: float | None
     high: float | None
     row: str
+    scale: float                        # in the figure's unit; weighs a shortfall against those of other targets
 
 
 @dataclasses.dataclass(frozen=True)
@@ -158,7 +160,7 @@ def read_bench(path, index, entry):
 
 def read_target(path, index, entry, rows, benches):
     where = f"{path}: targets[{index}]"
-    mapping(where, entry, ("figure", "min", "max", "row"), ("figure", "row"))
+    mapping(where, entry, ("figure", "min", "max", "scale", "row"), ("figure", "scale", "row"))
     figure = read_figure(where, entry["figure"], benches)
     row = entry["row"]
     if row not in rows:
@@ -169,7 +171,10 @@ def read_target(path, index, entry, rows, benches):
         raise SpecError(f"{where}: a target needs a min or a max")
     if low is not None and high is not None and low > high:
         raise SpecError(f"{where}: min {low:g} is above max {high:g}")
-    return Target(figure, low, high, row)
+    scale = number(f"{where}.scale", entry["scale"])
+    if scale <= 0:
+        raise SpecError(f"{where}.scale must be positive, in the unit of {figure}")
+    return Target(figure, low, high, row, scale)
 
 
 def read_figure(where, figure, benches):
@@ -243,8 +248,10 @@ def load_spec(path):
     seed = number(f"{path}: seed", document["seed"], integer=True)
     evaluations = number(f"{path}: evaluations", document["evaluations"], integer=True)
     batch = number(f"{path}: batch", document["batch"], integer=True)
-    if batch < 1 or seed < 0:
-        raise SpecError(f"{path}: batch must be at least 1 and seed not negative")
+    if batch < 1:
+        raise SpecError(f"{path}: batch must be at least 1, not {batch}")
+    if seed < 0:
+        raise SpecError(f"{path}: seed must not be negative, not {seed}")
     if evaluations < batch:
         raise SpecError(f"{path}: evaluations ({evaluations}) must be at least one batch ({batch})")
 
@@ -260,14 +267,23 @@ def read_start(path, entry):
     if entry is None:
         return None
     where = f"{path}: start"
-    mapping(where, entry, ("python", "count"), ("python", "count"))
+    mapping(where, entry, ("python", "count", "conditions"), ("python", "count"))
     python = entry["python"]
     if not isinstance(python, str) or not re.fullmatch(r"[\w.]+:\w+", python):
         raise SpecError(f"{where}.python must read module:function, not {python!r}")
     count = number(f"{where}.count", entry["count"], integer=True)
     if count < 1:
         raise SpecError(f"{where}.count must be at least 1")
-    return Start(python, count)
+    conditions = entry.get("conditions", {})
+    if not isinstance(conditions, dict):
+        raise SpecError(f"{where}.conditions must be a mapping of name to number or list of numbers")
+    read = {}
+    for name, value in conditions.items():
+        if isinstance(value, list) and value:
+            read[name] = tuple(number(f"{where}.conditions.{name}[{index}]", item) for index, item in enumerate(value))
+        else:
+            read[name] = number(f"{where}.conditions.{name}", value)
+    return Start(python, count, read)
 
 
 def read_fixed(path, value):

@@ -4,7 +4,6 @@ import re
 
 import numpy as np
 
-from benches.op import AC_HZ, IBIAS_UA, INPUTS_UA
 from .analytic import noise_bandwidth, settling_constants, time_constant, triode_gm
 from .inputs import positive
 from .kits import KitError, corner_header, get_kit, load_rows
@@ -35,6 +34,10 @@ FRACTIONS = (0.7, 0.65, 0.6, 0.55, 0.5, 0.45, 0.4, 0.35)   # tau at tt against t
 # (op.k_loop) is a third to three fifths of the two-port K, and K falls by up to a quarter at fs_hot.
 K_MARGIN = 2.5
 PASSES = 5
+
+# The cell's conditions, from the spec's start entry: the reference current, the input levels of the
+# operating-point budget and the frequency of the small-signal readings.
+CONDITIONS = ("ibias_ua", "inputs_ua", "ac_hz")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -239,8 +242,19 @@ def design(measured, variables, fixed, units, tau, switch_length, k_required):
 
 # KIT RUN
 
+def conditions_of(spec):
+    found = spec.start.conditions if spec.start is not None else {}
+    missing = [name for name in CONDITIONS if name not in found]
+    if missing:
+        raise SpecError(f"{spec.path}: start.conditions lacks {', '.join(missing)}, which the analytic start needs")
+    if isinstance(found["ibias_ua"], tuple) or isinstance(found["ac_hz"], tuple) or not isinstance(found["inputs_ua"], tuple):
+        raise SpecError(f"{spec.path}: start.conditions takes one ibias_ua and ac_hz and a list of inputs_ua")
+    return found["ibias_ua"], found["inputs_ua"], found["ac_hz"]
+
+
 def characterization_deck(spec, variables, fixed):
     """The deck, and the names it prints."""
+    ibias_ua, inputs_ua, ac_hz = conditions_of(spec)
     kit = get_kit(spec.kit)
     if kit.name != KIT:
         raise SpecError(f"{spec.path}: the analytic start is drawn for {KIT}, not {kit.name}")
@@ -255,8 +269,8 @@ def characterization_deck(spec, variables, fixed):
     probe_w = middle(grid(variables["ms_w"]))
     lengths = grid(variables["ms_l"])
     ends = sorted({grid(variables["cm_l"])[0], grid(variables["cm_l"])[-1]})
-    j_ua = fixed["j_units"] * IBIAS_UA
-    least_ua = positive("least M1 current", j_ua - max(INPUTS_UA))
+    j_ua = fixed["j_units"] * ibias_ua
+    least_ua = positive("least M1 current", j_ua - max(inputs_ua))
 
     lines = [f"* si_core kit characterization, {corner}", corner_header(kit, corner),
              "vsupply vdd 0 {vdd}", "vground vss 0 0"]
@@ -271,7 +285,7 @@ def characterization_deck(spec, variables, fixed):
             drain = f"r{units}_out" if index == units - 1 else f"r{units}_{index + 1}"
             source = "vdd" if index == 0 else f"r{units}_{index}"
             lines.append(f"xr{units}_{index} {drain} vss {source} vdd {pfet} {unit}")
-        lines.append(f"ir{units} r{units}_out 0 {IBIAS_UA:g}u")
+        lines.append(f"ir{units} r{units}_out 0 {ibias_ua:g}u")
 
         # M1 unit at its least current, drain at the replica's level. The current source on the gate
         # closes an ideal loop that sets the gate for that current; nothing AC may reach the loop, so the
@@ -319,8 +333,8 @@ def characterization_deck(spec, variables, fixed):
                   f"vcm{index} cm{index} 0 dc 0 ac 1"]
 
     # AC READINGS
-    shown.append(f"ac lin 1 {AC_HZ:g} {AC_HZ:g}")
-    omega = f"(2 * pi * {AC_HZ:g})"
+    shown.append(f"ac lin 1 {ac_hz:g} {ac_hz:g}")
+    omega = f"(2 * pi * {ac_hz:g})"
     for units in counts:
         show(f"m1_{units}_cg", f"-imag(i(vm1c_{units})) / {omega}")
         for index in range(len(lengths)):
@@ -434,6 +448,7 @@ def si_core(spec, count, seed, work):
     kit's values at tt, the other variables at the hand sizing, or spread by a generator seeded with seed
     where it has no value."""
     checked_count(count)
+    conditions_of(spec)
     variables_of(spec)
     fixed_of(spec)
     tau_limit(spec)

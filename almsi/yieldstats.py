@@ -60,6 +60,15 @@ def pair_probability(x: float, area: float, a_mismatch: float) -> float:
     return math.erf(x / (math.sqrt(2.0) * sigma))
 
 
+def pair_area_for(x: float, yield_: float, a_mismatch: float) -> float:
+    """The area in um2 of each device of one pair whose |dI/I| stays below x with yield yield_, the inverse of
+    eq. 59 of the Combinational Mismatch Reduction, a_mismatch in fraction*um."""
+    x = _fraction(x, "mismatch limit x")
+    yield_ = between_0_and_1("yield", yield_)
+    a_mismatch = positive("mismatch coefficient (fraction*um)", a_mismatch)
+    return (math.sqrt(2.0) * a_mismatch * float(erfinv(yield_)) / x) ** 2
+
+
 # SET OF N INDEPENDENT PAIRS
 
 def _best_of_n_quantile(count, yield_):
@@ -120,6 +129,13 @@ def pairs_for_improvement(improvement: float, yield_: float) -> float:
     if not math.isfinite(pairs):
         raise ValueError(f"improvement {improvement!r} is too large to evaluate at yield {yield_!r}")
     return pairs
+
+
+def selection_saving(x: float, yield_: float, area: float, a_mismatch: float) -> tuple[int, float]:
+    """The pairs of area um2 each to build so that the best meets |dI/I| < x with yield yield_ (eq. 63, whole),
+    and how many times smaller their channel area is than that of the one pair that meets it alone."""
+    pairs = whole_pairs(pairs_needed(pair_probability(x, area, a_mismatch), yield_))
+    return pairs, pair_area_for(x, yield_, a_mismatch) / (pairs * positive("area (um2)", area))
 
 
 def whole_pairs(pairs: float) -> int:

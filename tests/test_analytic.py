@@ -357,6 +357,7 @@ CALLS = {
     "thermal_psd": dict(temperature=ROOM_K, mu=MU, length=LENGTH, inversion_charge=-1e-13),
     "noise_bandwidth": dict(gm=500e-6, cg=4e-12),
     "noise_power": dict(temperature=ROOM_K, gm=500e-6, cg=4e-12, terms=[1e-3, 0.31e-3]),
+    "band_noise_power": dict(psd=9.9716e-24, bandwidth=27.5e6),
     "rms_noise": dict(power=6.8e-16),
     "snr_db": dict(peak_current=50e-6, noise_power=6.8e-16),
     "snr_for_bits": dict(bits=12),
@@ -525,3 +526,13 @@ def test_scan_catches_every_form_of_import(source, package):
 ])
 def test_scan_passes_a_module_without_the_analytic_layer(source, package):
     assert not takes_analytic(source, package)
+
+
+def test_noise_power_and_rms_of_the_worked_cell():
+    """Section 3.2 of the Dynamic Current Mirror Library: 9.9716e-24 A^2/Hz over 27.5 MHz is 2.74e-16 A^2 (eq. 3.3),
+    16.5 nA rms (the thesis truncates 16.56), and a 150 uA sine over it 76 dB (eq. 3.4)."""
+    power = analytic.band_noise_power(9.9716e-24, 27.5e6)
+    assert power == pytest.approx(2.74e-16, rel=1e-3, abs=0)
+    assert analytic.rms_noise(power) == pytest.approx(16.5e-9, rel=0.005, abs=0)
+    assert math.floor(analytic.rms_noise(power) * 1e10) / 10 == 16.5
+    assert analytic.snr_db(150e-6, power) == pytest.approx(76.1, abs=0.05)

@@ -174,7 +174,7 @@ def test_substitute_only_at_zero_drain_source_voltage(vds, fails):
             noise.channel_substitute(devices[0].path, devices, point, 27)
     else:
         density = noise.channel_substitute(devices[0].path, devices, point, 27)
-        assert density == pytest.approx(4 * 1.380649e-23 * 300.15 * 2e-3, rel=1e-12)
+        assert density == pytest.approx(4 * 1.380649e-23 * 300.15 * 2e-3, rel=1e-12, abs=0)
 
 
 def test_substitute_without_an_operating_point_fails():
@@ -213,9 +213,9 @@ def test_white_noise_sampled_and_held_by_hand():
     density, a, b, gate_gain = 1e-24, 2e3, 0.7, -4e-4
     parts = noise.held_parts(frequency, np.full(len(frequency), density * a ** 2), np.full(len(frequency), density * b ** 2),
                              np.full(len(frequency), a, dtype=complex), np.full(len(frequency), b, dtype=complex), gate_gain)
-    assert parts["sampled"] == pytest.approx(density * (a * gate_gain) ** 2 * (frequency[-1] - frequency[0]), rel=1e-6)
-    assert parts["hold"] == pytest.approx(density * b ** 2 / (2 * noise.WINDOW_S), rel=0.01)
-    assert parts["held"] == pytest.approx(parts["sampled"] + parts["hold"], rel=0.01)
+    assert parts["sampled"] == pytest.approx(density * (a * gate_gain) ** 2 * (frequency[-1] - frequency[0]), rel=1e-6, abs=0)
+    assert parts["hold"] == pytest.approx(density * b ** 2 / (2 * noise.WINDOW_S), rel=0.01, abs=0)
+    assert parts["held"] == pytest.approx(parts["sampled"] + parts["hold"], rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("sign, low", [(-1, True), (1, False)])
@@ -229,6 +229,76 @@ def test_slow_noise_cancels_only_with_the_opposite_sign(sign, low):
                              np.full(len(frequency), b, dtype=complex), gate_gain)
     ratio = parts["held"] / parts["sampled"]
     assert (ratio < 0.01) if low else (ratio > 3.9)
+
+
+def causal_low_pass_parts(tau_s=50e-9):
+    """A white current i of density s sampled through a one-pole low-pass onto the gate (v = R i / (1 + j f / fc))
+    and held directly at the output."""
+    frequency = noise.frequency_grid()
+    density, resistance, gate_gain = 1e-24, 2e3, -4e-4
+    corner = 1 / (2 * math.pi * tau_s)
+    transfer = resistance / (1 + 1j * frequency / corner)
+    parts = noise.held_parts(frequency, density * np.abs(transfer) ** 2, np.full(len(frequency), density),
+                             transfer, np.ones(len(frequency), dtype=complex), gate_gain)
+    return parts, density, resistance, gate_gain, corner
+
+
+def test_a_causal_sample_is_uncorrelated_with_the_later_window():
+    """By hand: the sampled gate holds i only from before the sample instant, and the hold window lies DELAY_S
+    later, so for white i the cross term is 0. The sampled part is (g R)^2 s fc pi / 2 and the hold part
+    s / (2 T). Had the hold term turned the other way, the window would meet the filter's memory 84 to 100 ns
+    back, and the cross term would be 2 g R (s / 2) (exp(-84 / 50) - exp(-100 / 50)) / T."""
+    parts, density, resistance, gate_gain, corner = causal_low_pass_parts()
+    assert parts["sampled"] == pytest.approx((gate_gain * resistance) ** 2 * density * corner * math.pi / 2, rel=0.01, abs=0)
+    assert parts["hold"] == pytest.approx(density / (2 * noise.WINDOW_S), rel=0.01, abs=0)
+    start, stop = noise.DELAY_S - noise.WINDOW_S / 2, noise.DELAY_S + noise.WINDOW_S / 2
+    tau = 1 / (2 * math.pi * corner)
+    reversed_cross = 2 * abs(gate_gain) * resistance * density / 2 * (math.exp(-start / tau) - math.exp(-stop / tau)) / noise.WINDOW_S
+    assert abs(parts["held"] - parts["sampled"] - parts["hold"]) < 0.1 * reversed_cross
+
+
+def test_integrate_is_the_trapezoid_rule():
+    assert noise.integrate(np.array([0.0, 1.0, 3.0]), np.array([0.0, 2.0, 4.0])) == pytest.approx(1.0 + 6.0)
+
+
+def test_snr_of_a_50_ua_sine_over_1_na_by_hand():
+    """20 log10(50 uA / sqrt(2) / 1 nA) = 90.97 dB."""
+    figures = noise.HeldFigures()
+    figures.parts = [{"thermal": {"held": 0.6e-18}, "flicker": {"held": 0.4e-18}}]
+    figures.signal_gain = 1.0
+    assert figures.held_na() == pytest.approx(1.0)
+    assert figures.snr_db() == pytest.approx(90.97, abs=0.005)
+    figures.signal_gain = -0.5
+    assert figures.snr_db() == pytest.approx(90.97 - 20 * math.log10(2), abs=0.005)
+
+
+class LevelEstimate:
+    """A stand-in for one level's estimate: the held parts grow with the square of the level."""
+
+    def __init__(self, level):
+        self.groups = [noise.Group(key, key, (), ()) for key in ("xm1", "xj")]
+        self.frequency = np.array([0.0, 1.0])
+        self.sample_total = np.full(2, 1e-12 * (1 + level ** 2 / 100))
+        self.signal_gain = 1.0 - level / 1000
+        self.substituted = []
+        self.parts = [{part: {term: scale * (1 + level ** 2 / 100) for term in ("sampled", "hold", "held")}
+                       for part, scale in (("thermal", 1e-16), ("flicker", 3e-16))} for _ in self.groups]
+
+    def held_na(self):
+        return math.sqrt(sum(entry[part]["held"] for entry in self.parts for part in ("thermal", "flicker"))) * 1e9
+
+
+def test_sine_average_of_a_square_law_by_hand(monkeypatch, tmp_path):
+    """Parts that grow as 1 + (level / 10 uA)^2 average to 1 + 50^2 / 2 / 100 = 13.5 times their value at 0 uA over
+    the 50 uA sine; the flicker parts count, and the odd term of the gain averages out."""
+    monkeypatch.setattr(noise, "estimate", lambda header, netlist, work, corner, names, timeout_s, level: LevelEstimate(level))
+    result = noise.sine_average("", "", tmp_path, "tt")
+    assert result.held_variance("thermal") == pytest.approx(2 * 1e-16 * 13.5, rel=1e-9, abs=0)
+    assert result.held_variance("flicker") == pytest.approx(2 * 3e-16 * 13.5, rel=1e-9, abs=0)
+    assert result.held_variance() == pytest.approx(8e-16 * 13.5, rel=1e-9, abs=0)
+    assert result.signal_gain == pytest.approx(1.0)
+    assert result.gate_variance == pytest.approx(1e-12 * 13.5, rel=1e-9, abs=0)
+    assert len(result.level_na) == 4
 
 
 def test_sine_levels_average_a_square_law_exactly():
@@ -265,7 +335,7 @@ def test_current_source_noise_cancels_at_low_frequency(typical):
 
 def test_device_table_adds_up(typical):
     total = typical.held_variance()
-    assert total == pytest.approx(typical.held_variance("thermal") + typical.held_variance("flicker"), rel=1e-12)
+    assert total == pytest.approx(typical.held_variance("thermal") + typical.held_variance("flicker"), rel=1e-12, abs=0)
     lines = noise.table(typical).splitlines()
     shares = [float(line.split("|")[6].strip().rstrip("%")) for line in lines[3:]]
     assert sum(shares) == pytest.approx(100, abs=0.5)

@@ -30,7 +30,8 @@ K_LOOP_ROW = "almsi:measure:k_loop"
 SUPPLY_CORNER = "sf_cold"       # where the supply current lies furthest from the sum of nominal branches
 SUPPLY_TOLERANCE = 0.01         # gate and bulk leakage only
 
-NODES = ("vdd", "vss", "drain", "gate", "x", "jd", "fa", "fb", "a1out", "a1m", "vsdref")
+NODES = ("vdd", "vss", "drain", "gate", "x", "jd", "fa", "fb", "a1out", "a1m", "vsdref", "phi1_gate", "vcn")
+FORMULA_TOLERANCE_V = 0.001     # a formula line against the node voltages and thresholds of the same point
 
 # (kind, drain, gate, source); None matches any gate
 WANTED = {
@@ -72,8 +73,8 @@ def find_device(body, kind, drain, gate, source):
     return matches[0]
 
 
-def vdsat_vector(device):
-    return f"@m.{device['name']}.m{device['model']}[vdsat]"
+def vdsat_vector(device, quantity="vdsat"):
+    return f"@m.{device['name']}.m{device['model']}[{quantity}]"
 
 
 # DECKS
@@ -107,8 +108,11 @@ def operating_point(corner, work):
     for node in NODES:
         lines += [f"let node_{node} = v({node})", f"print node_{node}"]
     for key, (kind, drain, gate, source) in WANTED.items():
-        lines += [f"let vdsat_{key} = {vdsat_vector(find_device(body, kind, drain, gate, source))}", f"print vdsat_{key}"]
-    expect = [f"node_{node}" for node in NODES] + [f"vdsat_{key}" for key in WANTED]
+        device = find_device(body, kind, drain, gate, source)
+        for quantity in ("vdsat", "vth"):
+            lines += [f"let {quantity}_{key} = {vdsat_vector(device, quantity)}", f"print {quantity}_{key}"]
+    lines += ["let supply = -i(vsupply)", "print supply"]
+    expect = [f"node_{node}" for node in NODES] + [f"{quantity}_{key}" for key in WANTED for quantity in ("vdsat", "vth")]
     return run_deck(bench(corner, f"iin 0 iin dc {INPUT_UA}u", "\n".join(lines)), work, "second_op", op.TIMEOUT_S, kit=op.KIT, expect=expect)
 
 
@@ -176,6 +180,50 @@ def point(tmp_path_factory):
         "margin": margins(raw),
         "steps": [edge_damping(time, gate, EDGE_S), edge_damping(time, gate, EDGE_S + SEGMENT_S)],
     }
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    work = tmp_path_factory.mktemp("op_typical")
+    corner = next(corner for corner in load_corners(op.LIMITS) if corner.name == "tt")
+    return {"bench": op.run_point(corner, INPUT_UA, work), "raw": operating_point(corner, work)}
+
+
+# FORMULA LINES AT TT
+
+def test_m1_triode_margin_against_node_voltages(typical):
+    """Vov - VSD of M1, with Vov = |Vgs| - |Vt| from the nodes and M1's own threshold."""
+    raw = typical["raw"]
+    overdrive = raw["node_vdd"] - raw["node_gate"] - abs(raw["vth_m1"])
+    expected = overdrive - (raw["node_vdd"] - raw["node_drain"])
+    assert typical["bench"]["m1_triode_margin"] == pytest.approx(expected, abs=FORMULA_TOLERANCE_V)
+
+
+def test_ms_overdrive_against_node_voltages(typical):
+    """Vgs - Vt of the gate switch, its gate on phi1_gate and its source on the gate of M1."""
+    raw = typical["raw"]
+    expected = raw["node_phi1_gate"] - raw["node_gate"] - raw["vth_ms"]
+    assert typical["bench"]["ms_overdrive"] == pytest.approx(expected, abs=FORMULA_TOLERANCE_V)
+
+
+@pytest.mark.parametrize("line, node", [("a1_out", "a1out"), ("jc_gate", "vcn"), ("gate", "gate")])
+def test_node_lines_against_node_voltages(typical, line, node):
+    assert typical["bench"][line] == pytest.approx(typical["raw"][f"node_{node}"], abs=FORMULA_TOLERANCE_V)
+
+
+def test_vsd_and_supply_against_the_same_point(typical):
+    raw, bench = typical["raw"], typical["bench"]
+    assert bench["vsd"] == pytest.approx(raw["node_vdd"] - raw["node_drain"], abs=FORMULA_TOLERANCE_V)
+    assert bench["idd"] == pytest.approx(raw["supply"] * 1e6, abs=0.01)
+
+
+def test_margin_lines_against_node_voltages_at_tt(typical):
+    bench, margin = typical["bench"], margins(typical["raw"])
+    assert bench["j_margin"] == pytest.approx(margin["j"], abs=MARGIN_TOLERANCE_V)
+    assert bench["j_headroom"] == pytest.approx(margin["jc"], abs=MARGIN_TOLERANCE_V)
+    assert bench["m2_margin"] == pytest.approx(margin["m2"], abs=MARGIN_TOLERANCE_V)
+    assert bench["a1_cascode_margin"] == pytest.approx(min(margin["a1ca"], margin["a1cb"]), abs=MARGIN_TOLERANCE_V)
+    assert bench["a1_swing_margin"] == pytest.approx(min(margin["a1na"], margin["a1ca"]), abs=MARGIN_TOLERANCE_V)
 
 
 # MARGINS AND VSD

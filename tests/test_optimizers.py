@@ -137,7 +137,7 @@ def measured(label, figures, failure=None):
 def small_spec():
     spec = load_spec(SPEC)
     return spec.__class__(**{**spec.__dict__, "corners": spec.corners[:1],
-                             "targets": (Target("tiny_op.idd", None, 300, "idd"),)})
+                             "targets": (Target("tiny_op.idd", None, 300, "idd", 50.0),)})
 
 
 def test_front_numbers_in_both_orders(small_spec):
@@ -263,8 +263,13 @@ def test_a_killed_run_resumes_from_the_cache_with_the_same_tables(tmp_path, runs
     assert len(before) == STALL_AFTER
     assert not (designs / "tiny_pareto-pymoo-nsga2").exists()
 
-    done = subprocess.run(command(work, designs), env=environment, capture_output=True, text=True)
+    refused = subprocess.run(command(work, designs), env=environment, capture_output=True, text=True)
+    assert refused.returncode == 2 and "--resume" in refused.stderr, refused.stderr
+    assert kept(work) == before
+
+    done = subprocess.run(command(work, designs) + ["--resume"], env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+    assert "made again from seed 3" in done.stderr
     summary = [line for line in done.stdout.splitlines() if "taken from the cache" in line]
     hits = int(summary[0].split(" and ")[1].split()[0])
     assert hits >= len(before)

@@ -1,6 +1,10 @@
 import csv
+import os
 import re
+import signal
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import optuna
@@ -204,3 +208,149 @@ def test_two_workers_on_one_study_propose_different_candidates(tmp_path):
     assert first != second
     for worker in (0, 1):
         assert "not byte-reproducible" in (tmp_path / f"designs_{worker}" / "tiny" / "corners.md").read_text()
+
+
+# HOW A RUN ENDS
+
+def sized(spec, tables):
+    """A Measured of the spec with the given worst values at every corner."""
+    from almsi.evaluate import Measured
+
+    return Measured("trial", Path("."), {}, {corner.name: dict(tables) for corner in spec.corners})
+
+
+def two_targets():
+    import dataclasses
+
+    from almsi.spec import Target
+
+    spec = load_spec(TINY / "tiny.yaml")
+    targets = (Target("tiny_op.vout", 1.0, None, "level", 0.1), Target("tiny_op.idd", None, 100.0, "idd", 50.0))
+    return dataclasses.replace(spec, targets=targets)
+
+
+@pytest.mark.parametrize("vout, idd, feasible", [(1.2, 90, True), (1.2, 110, False), (0.9, 90, False), (0.9, 110, False)])
+def test_feasible_only_when_every_target_is_met(vout, idd, feasible):
+    spec = two_targets()
+    assert sized(spec, {"tiny_op.vout": vout, "tiny_op.idd": idd}).feasible(spec) is feasible
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_among_infeasible_points_fewer_missed_targets_win_in_both_orders(order):
+    """One target missed by far (idd 200 uA, two scales) beats two missed by little (0.01 V and 1 uA)."""
+    from almsi.size import choose
+
+    spec = two_targets()
+    one = sized(spec, {"tiny_op.vout": 1.2, "tiny_op.idd": 200})
+    two = sized(spec, {"tiny_op.vout": 0.99, "tiny_op.idd": 101})
+    told = [(0, one), (1, two)] if order == 0 else [(0, two), (1, one)]
+    assert choose(spec, told)[1] is one
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_among_infeasible_points_the_least_scaled_shortfall_wins_in_both_orders(order):
+    """0.05 V under the level is half a scale; 40 uA over the supply is 0.8 of a scale, though 40% of its bound."""
+    from almsi.size import choose
+
+    spec = two_targets()
+    volts = sized(spec, {"tiny_op.vout": 0.95, "tiny_op.idd": 90})
+    current = sized(spec, {"tiny_op.vout": 1.2, "tiny_op.idd": 140})
+    told = [(0, volts), (1, current)] if order == 0 else [(0, current), (1, volts)]
+    assert choose(spec, told)[1] is volts
+    assert volts.shortfall(spec) == (1, pytest.approx(0.5))
+    assert current.shortfall(spec) == (1, pytest.approx(0.8))
+
+
+def test_a_run_without_a_feasible_point_says_so_and_exits_with_its_own_status(tmp_path, capsys):
+    work, designs = tmp_path / "work", tmp_path / "designs"
+    arguments = ["size", str(TINY / "tiny_infeasible.yaml"), "--work", str(work), "--designs", str(designs), "--jobs", "2"]
+    assert cli.main(arguments) == cli.NO_FEASIBLE_POINT == 3
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    assert last.startswith("no feasible point: trial ") and "misses 1 of 2 targets" in last
+
+    folder = designs / "tiny_infeasible"
+    for name, mark in (("corners.md", ""), ("corners.csv", "# "), ("sizing.yaml", "# "), ("tiny_infeasible.spice", "* ")):
+        head = (folder / name).read_text().splitlines()[:4]
+        assert any(line.startswith(mark) and "not feasible" in line and "tiny_op.idd <= 1" in line for line in head), name
+    assert load_sizing(folder / "sizing.yaml").values["w"] > 0
+    rows = list(csv.DictReader(line for line in open(folder / "corners.csv") if not line.startswith("#")))
+    assert {row["figure"]: row["met"] for row in rows}["tiny_op.idd"] == "no"
+
+
+def test_a_negative_seed_is_one_line_and_leaves_nothing(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "almsi.cli", "size", str(TINY / "tiny.yaml"), "--seed", "-3",
+                           "--work", str(tmp_path / "work"), "--designs", str(tmp_path / "designs")],
+                          capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stderr.strip().splitlines() == ["error: --seed must not be negative, not -3"]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_an_earlier_run_is_refused_unless_replaced(tmp_path, capsys):
+    work, designs = tmp_path / "work", tmp_path / "designs"
+    arguments = ["size", str(TINY / "tiny.yaml"), "--work", str(work), "--designs", str(designs), "--jobs", "2"]
+    assert cli.main(arguments) == 0
+    written = {path: path.read_bytes() for path in (designs / "tiny").iterdir()}
+    capsys.readouterr()
+
+    other = ["size", str(TINY / "tiny.yaml"), "--seed", "4", "--work", str(tmp_path / "other"), "--designs", str(designs)]
+    assert cli.main(other) == 2
+    assert "holds the outputs of an earlier run" in capsys.readouterr().err
+    assert not (tmp_path / "other").exists()
+    assert cli.main(arguments) == 2
+    assert "--replace" in capsys.readouterr().err
+    assert {path: path.read_bytes() for path in (designs / "tiny").iterdir()} == written
+
+    assert cli.main(arguments + ["--replace"]) == 0
+    message = capsys.readouterr().err
+    assert "is replaced" in message and "writing over corners.md" in message
+
+
+def test_batches_are_reported_in_plain_lines_when_stderr_is_not_a_terminal(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "almsi.cli", "size", str(TINY / "tiny.yaml"), "--jobs", "2",
+                           "--work", str(tmp_path / "work"), "--designs", str(tmp_path / "designs")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = [line for line in done.stderr.splitlines() if " candidates, " in line]
+    assert [line.split(" candidates")[0] for line in lines] == ["4 of 12", "8 of 12", "12 of 12"]
+    assert all(re.search(r"\d+ feasible, (best tiny_op\.idd \S+|least shortfall \S+ in target scales), \d+ simulations run$", line)
+               for line in lines), lines
+
+
+def processes_in(folder):
+    """Process ids whose working folder lies under folder (ngspice runs) or whose command line names it (the
+    command and its pool workers, which fork from it)."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                inside = Path(folder) in Path(os.readlink(entry / "cwd")).parents
+                named = str(folder).encode() in (entry / "cmdline").read_bytes()
+            except OSError:
+                continue
+            if inside or named:
+                found.append(int(entry.name))
+    return found
+
+
+@pytest.mark.parametrize("signum", [signal.SIGTERM, signal.SIGINT])
+def test_a_stopped_run_ends_its_workers_and_their_ngspice_runs(tmp_path, signum):
+    work = tmp_path / "work"
+    environment = {**os.environ, "PYTHONPATH": os.pathsep.join([str(TINY), str(Path(__file__).parent.parent)])}
+    process = subprocess.Popen([sys.executable, "-m", "almsi.cli", "size", str(TINY / "tiny_slow.yaml"), "--jobs", "2",
+                                "--work", str(work), "--designs", str(tmp_path / "designs")],
+                               env=environment, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    try:
+        for _ in range(300):
+            if len(processes_in(work)) >= 5:
+                break
+            time.sleep(0.1)
+        assert len(processes_in(work)) >= 5, "the command, two workers and two ngspice runs did not all start"
+        process.send_signal(signum)
+        _, error = process.communicate(timeout=60)
+    finally:
+        if process.poll() is None:
+            process.kill()
+    assert process.returncode == 128 + signum
+    assert f"stopped by {signal.Signals(signum).name}" in error
+    assert processes_in(work) == []

@@ -135,7 +135,7 @@ def test_lumped_source_keeps_the_gate_power_of_each_part():
     fit = snr.lumped(result, [1, 2])
     density = noisesrc.psd(fit, result.frequency, "thermal") * abs(reach[0]) ** 2
     expected = noise.integrate(result.frequency, result.gate_psd["thermal"][[1, 2]].sum(axis=0))
-    assert noise.integrate(result.frequency, density) == pytest.approx(expected, rel=1e-9)
+    assert noise.integrate(result.frequency, density) == pytest.approx(expected, rel=1e-9, abs=0)
     flicker = noisesrc.psd(fit, result.frequency, "flicker") * abs(reach[0]) ** 2
     expected = noise.integrate(result.frequency, result.gate_psd["flicker"][[1, 2]].sum(axis=0))
     assert noise.integrate(result.frequency, flicker) == pytest.approx(expected, rel=1e-9)
@@ -157,7 +157,7 @@ def filtered_estimate(spoiled_below):
 
 def test_density_far_behind_a_filter_is_not_fitted():
     fit = snr.sources(filtered_estimate(0.5 * snr.READ_RANGE))[0][3]
-    assert fit.white == pytest.approx(1e-24, rel=1e-6)
+    assert fit.white == pytest.approx(1e-24, rel=1e-6, abs=0)
 
 
 def test_density_within_the_read_range_is_fitted():

@@ -71,6 +71,13 @@ def set_in(path, value):
     (set_in(["benches", 0, "deck"], "absent.sp"), "benches\\[0\\].deck: no such file"),
     (set_in(["template"], "absent.sp.j2"), "template: no such file"),
     (set_in(["colour"], "red"), "unknown field colour"),
+    (set_in(["targets", 0, "scale"], 0), "targets\\[0\\].scale must be positive, in the unit of tiny_op.vout"),
+    (set_in(["targets", 0, "scale"], "1 V"), "targets\\[0\\].scale must be a finite number"),
+    (set_in(["seed"], -1), "seed must not be negative, not -1"),
+    (set_in(["batch"], 0), "batch must be at least 1, not 0"),
+    (set_in(["start"], {"python": "tiny_start:points", "count": 2, "conditions": [10]}), "start.conditions must be a mapping"),
+    (set_in(["start"], {"python": "tiny_start:points", "count": 2, "conditions": {"ibias_ua": "10u"}}),
+     "start.conditions.ibias_ua must be a finite number"),
 ])
 def test_a_bad_field_fails_naming_it(tmp_path, change, message):
     with pytest.raises(SpecError, match=message):
@@ -81,6 +88,19 @@ def test_a_bad_field_fails_naming_it(tmp_path, change, message):
 def test_a_missing_field_fails_naming_it(tmp_path, field):
     with pytest.raises(SpecError, match=f"missing field {field}"):
         load_spec(tiny_spec(tmp_path, drop=[field]))
+
+
+def test_a_target_without_a_scale_fails(tmp_path):
+    def drop_scale(document):
+        del document["targets"][0]["scale"]
+    with pytest.raises(SpecError, match="targets\\[0\\]: missing field scale"):
+        load_spec(tiny_spec(tmp_path, drop_scale))
+
+
+def test_start_conditions_are_read():
+    spec = load_spec(Path(__file__).parent.parent / "specs/si_core_sky130.yaml")
+    assert spec.start.conditions == {"ibias_ua": 10.0, "inputs_ua": (-50.0, 0.0, 50.0), "ac_hz": 1e6}
+    assert [target.scale for target in spec.targets][:2] == [0.05, 0.05]
 
 
 def test_a_template_variable_that_nothing_gives_fails(tmp_path):

@@ -469,3 +469,28 @@ def test_a_limits_file_without_a_clock_fails(spec, tmp_path):
     path.write_text(LIMITS.format(settle=100, clock=5, extra="").replace(" at 5 MHz", ""))
     with pytest.raises(SpecError, match="0 clock rates"):
         start.tau_limit(dataclasses.replace(spec, configuration=path))
+
+
+# THE CELL'S CONDITIONS
+
+def test_the_tool_imports_nothing_from_the_benches():
+    for path in (ROOT / "almsi").glob("*.py"):
+        assert not re.search(r"^\s*(from|import)\s+benches\b", path.read_text(), re.M), path.name
+
+
+def test_the_start_conditions_are_those_of_the_operating_point_bench(spec):
+    from benches import op
+
+    assert start.conditions_of(spec) == (op.IBIAS_UA, tuple(op.INPUTS_UA), op.AC_HZ)
+
+
+@pytest.mark.parametrize("conditions, message", [
+    ({"inputs_ua": (-50.0, 0.0, 50.0), "ac_hz": 1e6}, "lacks ibias_ua"),
+    ({"ibias_ua": 10.0, "inputs_ua": 50.0, "ac_hz": 1e6}, "a list of inputs_ua"),
+    ({}, "lacks ibias_ua, inputs_ua, ac_hz"),
+])
+def test_missing_or_garbled_conditions_fail_before_any_run(spec, tmp_path, conditions, message):
+    changed = dataclasses.replace(spec, start=dataclasses.replace(spec.start, conditions=conditions))
+    with pytest.raises(SpecError, match=message):
+        start.si_core(changed, 4, 1, tmp_path)
+    assert list(tmp_path.iterdir()) == []

@@ -9,10 +9,12 @@ from almsi.yieldstats import (
     improvement,
     improvement_3sigma,
     pair_area,
+    pair_area_for,
     pair_probability,
     pair_sigma,
     pairs_for_improvement,
     pairs_needed,
+    selection_saving,
     set_mismatch,
     whole_pairs,
 )
@@ -326,3 +328,41 @@ def test_pair_area_of_a_1_to_10_mirror_in_both_orders():
 def test_pair_area_refuses_garbled_input(sides):
     with pytest.raises(ValueError):
         pair_area(*sides)
+
+
+# AREA OF ONE PAIR AND OF A SELECTED SET
+
+def test_one_pair_for_a_tenth_of_a_percent_needs_900_um2():
+    """Section 2.3.1: 0.1% at 99.73% with A = 1% um needs a channel area of 900 um2, 90 times the 10 um2 pair.
+    By hand: WL = (sqrt(2) A erfinv(Y) / x)^2 = (sqrt(2) 0.01 2.1213 / 0.001)^2 = 30.0^2."""
+    hand = (math.sqrt(2.0) * A_MISMATCH * float(erfinv(THREE_SIGMA)) / LIMIT) ** 2
+    assert hand == pytest.approx(900.0, rel=1e-3)
+    assert pair_area_for(LIMIT, THREE_SIGMA, A_MISMATCH) == pytest.approx(hand, rel=1e-12)
+    assert pair_probability(LIMIT, pair_area_for(LIMIT, THREE_SIGMA, A_MISMATCH), A_MISMATCH) == pytest.approx(THREE_SIGMA, rel=1e-12)
+
+
+def test_the_large_pair_meets_3_sigma_of_its_own_sigma():
+    """At 99.73% the limit is 3 sigma: an area giving sigma = x / 3 is the area returned."""
+    area = pair_area_for(0.03, THREE_SIGMA, 0.01)
+    assert pair_sigma(area, 0.01) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_21_selected_pairs_save_about_4_2_times_the_area():
+    """Section 2.3.2: 21 pairs of 10 um2 against one pair of 900 um2, 2 x 21 x 10 against 2 x 900 um2. The
+    thesis gives the saving as 4.2; 900 / 210 is 4.29, which it writes truncated."""
+    pairs, saving = selection_saving(LIMIT, THREE_SIGMA, AREA, A_MISMATCH)
+    assert pairs == 21
+    assert saving == pytest.approx(900.0 / 210.0, rel=1e-3)
+    assert math.floor(saving * 10) / 10 == 4.2
+
+
+@pytest.mark.parametrize("arguments", [(0.0, THREE_SIGMA, 0.01), (1.5, THREE_SIGMA, 0.01), (0.001, 1.0, 0.01),
+                                       (0.001, THREE_SIGMA, 0.0), (0.001, THREE_SIGMA, None)])
+def test_pair_area_for_refuses_garbled_input(arguments):
+    with pytest.raises(ValueError):
+        pair_area_for(*arguments)
+
+
+def test_selection_saving_refuses_a_garbled_area():
+    with pytest.raises(ValueError):
+        selection_saving(LIMIT, THREE_SIGMA, -10.0, A_MISMATCH)

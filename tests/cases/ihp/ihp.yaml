@@ -8,7 +8,7 @@ variables:
   w: {low: 0.5, high: 4, kind: linear, step: 0.5}
   r: {low: 2000, high: 20000, kind: log}
 targets:
-  - {figure: ihp_op.vout, min: 0.3, row: level}
+  - {figure: ihp_op.vout, min: 0.3, scale: 0.1, row: level}
 objectives: [ihp_op.idd]
 seed: 5
 evaluations: 2

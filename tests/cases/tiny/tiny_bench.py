@@ -15,3 +15,10 @@ def measure(corner, netlist, folder, kit, timeout_s):
     if SLOW in folder.parts:
         deck = deck.replace("op\n", "tran 1p 1 0 1p\nop\n", 1)
     return [run_deck(deck, folder.parent, folder.name, timeout_s, kit=kit)]
+
+
+def slow(corner, netlist, folder, kit, timeout_s):
+    """Every run takes far longer than a test waits, so a test can stop the command while they run."""
+    folder = Path(folder)
+    deck = bench_deck(HERE / "tiny_op.sp", corner, kit, netlist).replace("op\n", "tran 1p 1 0 1p\nop\n", 1)
+    return [run_deck(deck, folder.parent, folder.name, timeout_s, kit=kit)]

@@ -10,7 +10,7 @@ variables:
   w: {low: 1, high: 10, kind: linear, step: 0.5}
   r: {low: 2000, high: 20000, kind: integer, step: 1000}
 targets:
-  - {figure: tiny_op.idd, max: 300, row: idd}
+  - {figure: tiny_op.idd, max: 300, scale: 50, row: idd}
 objectives: [tiny_op.idd, tiny_op.vout]
 start: {python: "tiny_start:points", count: 2}
 seed: 3

@@ -9,7 +9,7 @@ variables:
   w: {low: 1, high: 10, kind: linear, step: 0.5}
   r: {low: 2000, high: 20000, kind: integer, step: 1000}
 targets:
-  - {figure: tiny_op.vout, min: 1.06, row: level}
+  - {figure: tiny_op.vout, min: 1.06, scale: 0.1, row: level}
 objectives: [tiny_op.idd]
 seed: 3
 evaluations: 12

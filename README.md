@@ -29,13 +29,13 @@ make main
 make test
 ```
 
-`make main` installs the package and sizes the core from its default spec (`almsi size specs/si_core_sky130.yaml --seed 1`: 96 candidates at six corners, 71 min 10 s with `--jobs 2` in the run of commit dbff747, while the three other sizing runs shared the machine's eight cores), then renders the netlists, builds the layout and prints the operating-point table of the cell at the six corners; it fails when a budget line of that table fails. `make test` installs the package, builds every netlist and layout from source and runs pytest. CI (`.ci/run`) runs `make test`, fails when the build changes a committed file, and then runs `signoff run signoff/si_cell.toml`.
+`make main` installs the package and sizes the core from its default spec (`almsi size specs/si_core_sky130.yaml --seed 1 --replace`, which writes over the committed run: 96 candidates at six corners, 71 min 10 s with `--jobs 2` in the run of commit dbff747, while the three other sizing runs shared the machine's eight cores), then renders the netlists, builds the layout and prints the operating-point table of the cell at the six corners; it fails when a budget line of that table fails. `make test` installs the package, builds every netlist and layout from source and runs pytest. CI (`.ci/run`) runs `make test`, fails when the build changes a committed file, and then runs `signoff run signoff/si_cell.toml`.
 
 Each generated netlist names the command that made it in its first line. Rendering fails before any simulation when the sizing file lacks a variable of the template, and every value in a sizing file can carry a `why` that records how it was chosen.
 
 ## Sizing
 
-`almsi size SPEC [--seed N] [--jobs N]` reads and checks the spec file before any simulation, then asks the optimizer for candidates in fixed-size batches. Each candidate is rendered from the template and measured by every bench at every corner of the configuration, in a process pool as wide as `--jobs` (by default the cores the command may use). Results are told back in candidate order, so the same spec, template, kit and seed give byte-identical tables whatever the pool does. The worst corner of each figure decides: the least for a lower bound, the greatest for an upper bound or a figure to minimise. The chosen point is the feasible candidate best in the first objective, the later objectives breaking ties. It is simulated again from scratch before anything is written.
+`almsi size SPEC [--seed N] [--jobs N]` reads and checks the spec file before any simulation, then asks the optimizer for candidates in fixed-size batches. Each candidate is rendered from the template and measured by every bench at every corner of the configuration, in a process pool as wide as `--jobs` (by default the cores the command may use). Results are told back in candidate order, so the same spec, template, kit and seed give byte-identical tables whatever the pool does. The worst corner of each figure decides: the least for a lower bound, the greatest for an upper bound or a figure to minimise. The chosen point is the feasible candidate best in the first objective, the later objectives breaking ties. It is simulated again from scratch before anything is written. When no candidate is feasible, the point that misses the fewest targets is chosen, then the one with the least sum of shortfalls, each in units of its target's `scale`. Its files then say in their first lines that it is not feasible and which targets it misses, and the run ends with a line that begins `no feasible point`.
 
 | Spec field | Meaning |
 |---|---|
@@ -45,10 +45,12 @@ Each generated netlist names the command that made it in its first line. Renderi
 | `fixed` | sizing file that gives every template variable not searched |
 | `benches` | a plain ngspice deck that prints `name = value`, or a Python function `module:function` |
 | `variables` | name, `low`, `high`, `kind` (integer, linear or log) and an optional `step` |
-| `targets` | figure (`BENCH.NAME`), `min` or `max`, and the specification row it serves |
+| `targets` | figure (`BENCH.NAME`), `min` or `max`, a `scale` in the figure's unit, and the specification row it serves |
 | `objectives` | figures to minimise, the first one deciding the choice |
-| `start` | optional `module:function` and `count`: the first candidates, from the design equations |
+| `start` | optional `module:function`, `count` and the cell's `conditions`: the first candidates, from the design equations |
 | `optimizer`, `seed`, `evaluations`, `batch` | run settings; `evaluations` must hold at least one batch |
+
+The exit status of `almsi size` is 0 when the chosen point is feasible, 1 when a time-out stopped the run, 2 for bad input or a refused run, 3 when no candidate was feasible, and 128 plus the signal's number when SIGTERM or SIGINT stopped it. A stopped run ends its pool workers and their ngspice runs. A run whose output folder or run folder holds an earlier run is refused before any simulation. `--resume` goes on with a stopped run of the same command, replaying the optimizer from its seed with the finished simulations of the cache, and `--replace` starts anew. Without a terminal the run prints one line a batch: the candidates done, the feasible ones so far, the best figure and the simulations run.
 
 `--optimizer` (or the spec's `optimizer`) picks one of `optuna-tpe`, `optuna-nsga2`, `optuna-random`, `pymoo-nsga2` and `scipy-de`; an unknown name fails with this list. Each is seeded from the run seed and gives the same tables for the same seed. With an optimizer other than the spec's, the outputs go to `designs/NAME-OPTIMIZER/`. The starting candidates of `si_core` come from `almsi.start:si_core`: one ngspice run at tt reads the kit's device values, and eqs. 2.1, 2.18, 2.22, 2.23 and 2.26 of the Dynamic Current Mirror Library give M1's transconductance, CM and MS for eight targets of tau, from 0.7 to 0.35 of the bound that the settle row sets. The variables that these equations do not set (A1, the VSD replica and the length of MS) start at the hand sizing of the fixed file, made against the operating-point budget at every corner. The start only proposes candidates; every reported figure comes from the benches.
 
