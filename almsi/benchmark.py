@@ -84,16 +84,22 @@ def characterization_runs(run):
     return len(decks)
 
 
-def batch_seconds(spec, jobs, work):
-    """Wall time of the first batch of the seeded random search, without the cache, on jobs workers."""
+def batch_size(spec, cores):
+    """Candidates of the timed batch: at least three for each worker, so that the last runs of a batch do not
+    set its time."""
+    return max(spec.batch, 3 * cores)
+
+
+def batch_seconds(spec, jobs, work, count):
+    """Wall time of the first count candidates of the seeded random search, without the cache, on jobs workers."""
     run = Path(work) / f"batch_jobs_{jobs}"
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
     optimizer = make_optimizer(BASELINE, spec.variables, len(spec.objectives), len(spec.targets), spec.seed,
-                               spec.batch, (), f"sqlite:///{run / 'study.db'}", "batch")
+                               count, (), f"sqlite:///{run / 'study.db'}", "batch")
     fixed = {name: value for name, (value, _) in spec.fixed.items()}
-    batch = [(label(number), fixed | values) for number, values in optimizer.ask(spec.batch)]
+    batch = [(label(number), fixed | values) for number, values in optimizer.ask(count)]
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         start = time.perf_counter()
         measured = evaluate(spec, batch, run, pool)
@@ -125,7 +131,7 @@ def ratio_text(random, started, spec):
     return f"{without / with_start:.2f}"
 
 
-def page(spec, command, commit, budget, searches, timing, cores):
+def page(spec, command, commit, budget, searches, timing, cores, count):
     runs = runs_per_candidate(spec)
     lines = [
         "# Performance",
@@ -152,15 +158,15 @@ def page(spec, command, commit, budget, searches, timing, cores):
         "",
         "## One batch on every core against one core",
         "",
-        f"The first batch of `{BASELINE}` with seed {spec.seed} ({spec.batch} candidates, {spec.batch * runs} ngspice runs, "
-        f"no cache), each ngspice run on one thread, timed by the wall clock.",
+        f"The first {count} candidates of `{BASELINE}` with seed {spec.seed} ({count * runs} ngspice runs, three or more "
+        f"candidates for each worker, no cache, no screening corners), each ngspice run on one thread, timed by the wall clock.",
         "",
         "| Workers | Seconds | Failed candidates |",
         "|---|---|---|",
         f"| 1 | {one[0]:.1f} | {one[1]} |",
         f"| {cores} | {every[0]:.1f} | {every[1]} |",
         "",
-        f"Speed-up on {cores} cores: {one[0] / every[0]:.2f}.",
+        f"Speed-up on {cores} cores: {one[0] / every[0]:.2f}, an efficiency of {one[0] / every[0] / cores:.2f}.",
     ]
     return "\n".join(lines) + "\n"
 
@@ -210,8 +216,9 @@ def main(argv=None):
                 print(f"seed {seed}, {'analytic start' if started else 'random search'}: "
                       f"{simulations_text(found, spec, arguments.budget)}", file=sys.stderr)
                 searches.append(found)
-    timing = (batch_seconds(spec, 1, arguments.work), batch_seconds(spec, cores, arguments.work))
-    text = page(spec, command, commit, arguments.budget, searches, timing, cores)
+    count = batch_size(spec, cores)
+    timing = (batch_seconds(spec, 1, arguments.work, count), batch_seconds(spec, cores, arguments.work, count))
+    text = page(spec, command, commit, arguments.budget, searches, timing, cores, count)
     if arguments.write:
         Path(arguments.write).write_text(text)
     else:

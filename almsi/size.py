@@ -136,14 +136,15 @@ def trial_log(spec, told):
     names = [variable.name for variable in spec.variables]
     out = io.StringIO()
     writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(["trial", *names, "feasible", *spec.objectives, "failure"])
+    writer.writerow(["trial", *names, "feasible", *spec.objectives, "skipped", "failure"])
     for number, measured in told:
         if measured.failure is None:
             objectives = [figure_text(value) for value in measured.objectives(spec)]
             feasible = "yes" if measured.feasible(spec) else "no"
         else:
             objectives, feasible = [""] * len(spec.objectives), "failed"
-        writer.writerow([number, *[measured.values[name] for name in names], feasible, *objectives, measured.failure or ""])
+        writer.writerow([number, *[measured.values[name] for name in names], feasible, *objectives,
+                         " ".join(measured.skipped), measured.failure or ""])
     return out.getvalue()
 
 
@@ -227,7 +228,7 @@ def size(spec, command, jobs, work, designs, storage=None, worker=0, output=None
             def evaluate_batch(asked):
                 batch = [(label(number), fixed | values) for number, values in asked]
                 outcomes = []
-                for (number, _), measured in zip(asked, evaluate(spec, batch, run, pool, cache)):
+                for (number, _), measured in zip(asked, evaluate(spec, batch, run, pool, cache, spec.screen)):
                     if measured.failure is None:
                         outcomes.append((measured.objectives(spec), measured.violations(spec)))
                     else:

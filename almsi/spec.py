@@ -16,7 +16,7 @@ class SpecError(ValueError):
 
 KINDS = ("integer", "linear", "log")
 FIELDS = ("name", "template", "kit", "configuration", "fixed", "benches", "variables", "targets",
-          "objectives", "optimizer", "start", "seed", "evaluations", "batch")
+          "objectives", "optimizer", "start", "seed", "evaluations", "batch", "screen")
 REQUIRED = ("name", "template", "kit", "configuration", "benches", "variables", "targets", "objectives",
             "seed", "evaluations", "batch")
 BENCH_FIELDS = ("name", "deck", "python", "timeout_s")
@@ -74,6 +74,7 @@ class Spec:
     evaluations: int
     batch: int
     start: Start | None = None
+    screen: tuple = ()                  # corners a candidate must meet every target at before it runs the others
 
     def sense(self, figure):
         """(low, high) of the figure's target, or (None, None) for an objective, which is minimised."""
@@ -259,8 +260,21 @@ def load_spec(path):
 
     fixed = read_fixed(path, document.get("fixed"))
     check_template(path, template, variables, fixed)
+    screen = read_screen(path, document.get("screen", []), corners)
     return Spec(path, name, template, kit, configuration, corners, fixed, benches, variables, targets,
-                objectives, optimizer, seed, evaluations, batch, start)
+                objectives, optimizer, seed, evaluations, batch, start, screen)
+
+
+def read_screen(path, names, corners):
+    known = [corner.name for corner in corners]
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise SpecError(f"{path}: screen must be a list of corner names")
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise SpecError(f"{path}: screen: no corner {', '.join(unknown)} (corners: {', '.join(known)})")
+    if len(set(names)) != len(names):
+        raise SpecError(f"{path}: screen: a corner is given twice")
+    return tuple(names)
 
 
 def read_start(path, entry):

@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import re
 import sys
 from pathlib import Path
@@ -123,3 +124,24 @@ def test_a_garbled_spec_fails(tmp_path, capsys):
     garbled.write_text("name: [tiny\n")
     assert benchmark.main([str(garbled), "--work", str(tmp_path / "work")]) == 2
     assert "error:" in capsys.readouterr().err
+
+
+# ONE BATCH ON EVERY CORE
+
+@pytest.mark.parametrize("batch, cores, count", [(4, 8, 24), (30, 8, 30), (4, 1, 4)])
+def test_the_timed_batch_holds_three_candidates_a_worker(tiny, batch, cores, count):
+    assert benchmark.batch_size(dataclasses.replace(tiny, batch=batch), cores) == count
+
+
+def test_a_timed_batch_runs_every_candidate_asked(tiny, tmp_path):
+    seconds, failed = benchmark.batch_seconds(tiny, 2, tmp_path, 6)
+    assert seconds > 0 and failed == 0
+    assert sorted(path.name for path in (tmp_path / "batch_jobs_2").glob("trial_*")) == [f"trial_{n:04d}" for n in range(6)]
+
+
+def test_the_page_gives_the_efficiency_of_the_batch(tiny):
+    found = benchmark.Search(1, False, 2, 4, 0), benchmark.Search(1, True, 1, 4, 3)
+    text = benchmark.page(tiny, "python3 -m almsi.benchmark tiny.yaml", "abc1234", 12, list(found), ((100.0, 0), (20.0, 1)), 8, 24)
+    assert "The first 24 candidates" in text
+    assert "Speed-up on 8 cores: 5.00, an efficiency of 0.62." in text
+    assert "| 8 | 20.0 | 1 |" in text

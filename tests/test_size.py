@@ -354,3 +354,79 @@ def test_a_stopped_run_ends_its_workers_and_their_ngspice_runs(tmp_path, signum)
     assert process.returncode == 128 + signum
     assert f"stopped by {signal.Signals(signum).name}" in error
     assert processes_in(work) == []
+
+
+# SCREENING CORNERS
+
+SCREENED = [(1, 2000), (2, 8500), (5, 12000), (10, 20000), (3, 3000), (8, 5000)]
+
+
+@pytest.fixture(scope="module")
+def screened(tmp_path_factory):
+    """The same six candidates measured at every corner, and with ss_hot screening the others."""
+    import concurrent.futures
+    import dataclasses
+
+    from almsi.cache import Cache
+    from almsi.evaluate import evaluate
+
+    spec = load_spec(TINY / "tiny.yaml")
+    fixed = {name: value for name, (value, _) in spec.fixed.items()}
+    candidates = [(f"c{index}", fixed | {"w": w, "r": r}) for index, (w, r) in enumerate(SCREENED)]
+    root = tmp_path_factory.mktemp("screen")
+    caches = {"full": Cache(root / "full_cache"), "screened": Cache(root / "screened_cache")}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=3) as pool:
+        full = evaluate(spec, candidates, root / "full", pool, caches["full"])
+        screening = dataclasses.replace(spec, screen=("ss_hot",))
+        part = evaluate(screening, candidates, root / "screened", pool, caches["screened"], screening.screen)
+    return spec, screening, full, part, caches, root
+
+
+def test_a_candidate_that_misses_a_line_at_the_screen_runs_no_other_corner(screened):
+    spec, screening, full, part, _, root = screened
+    for whole, cut in zip(full, part):
+        at_screen = whole.table["ss_hot"]["tiny_op.vout"] >= 1.06
+        assert cut.skipped == (() if at_screen else ("tt", "ff_cold")), cut.label
+        for corner in ("tt", "ff_cold"):
+            assert (root / "screened" / cut.label / "tiny_op" / corner).exists() is at_screen
+        assert cut.feasible(screening) is whole.feasible(spec)
+        assert cut.table["ss_hot"] == whole.table["ss_hot"]
+
+
+def test_a_candidate_met_at_the_screen_and_missed_later_is_measured_at_every_corner(screened):
+    spec, screening, full, part, _, _ = screened
+    whole, cut = full[1], part[1]
+    assert whole.table["ss_hot"]["tiny_op.vout"] >= 1.06 > whole.table["ff_cold"]["tiny_op.vout"]
+    assert cut.skipped == () and cut.table == whole.table
+    assert cut.violations(screening) == whole.violations(spec)
+
+
+def test_screening_runs_fewer_simulations(screened):
+    *_, caches, _ = screened
+    kept = sum(1 for sample in SCREENED if sample in ((5, 12000), (10, 20000), (8, 5000)))
+    assert caches["full"].runs == 3 * len(SCREENED)
+    assert caches["screened"].runs == 3 * len(SCREENED) - 2 * kept
+
+
+@pytest.mark.parametrize("value, meets", [(1.06, True), (1.0599999, False)])
+def test_the_screen_passes_at_the_bound_and_not_just_past_it(value, meets):
+    from almsi.evaluate import meets_at
+
+    spec = load_spec(TINY / "tiny.yaml")
+    table = {"tt": {"tiny_op.vout": 1.2}, "ss_hot": {"tiny_op.vout": value}, "ff_cold": {}}
+    hot = [corner for corner in spec.corners if corner.name == "ss_hot"]
+    assert meets_at(spec, table, hot) is meets
+    assert meets_at(spec, table, [corner for corner in spec.corners if corner.name == "ff_cold"]) is False
+
+
+def test_a_screen_of_an_unknown_corner_fails(tmp_path):
+    from almsi.spec import SpecError
+
+    text = (TINY / "tiny.yaml").read_text() + "screen: [ss_cold]\n"
+    (tmp_path / "tiny").mkdir()
+    for path in TINY.iterdir():
+        if path.is_file():
+            (tmp_path / "tiny" / path.name).write_bytes(path.read_bytes())
+    (tmp_path / "tiny" / "tiny.yaml").write_text(text)
+    with pytest.raises(SpecError, match="screen: no corner ss_cold"):
+        load_spec(tmp_path / "tiny" / "tiny.yaml")

@@ -47,6 +47,7 @@ Each generated netlist names the command that made it in its first line. Renderi
 | `variables` | name, `low`, `high`, `kind` (integer, linear or log) and an optional `step` |
 | `targets` | figure (`BENCH.NAME`), `min` or `max`, a `scale` in the figure's unit, and the specification row it serves |
 | `objectives` | figures to minimise, the first one deciding the choice |
+| `screen` | optional corners run first: a candidate that misses a target there runs no other corner, and its table holds only those corners |
 | `start` | optional `module:function`, `count` and the cell's `conditions`: the first candidates, from the design equations |
 | `optimizer`, `seed`, `evaluations`, `batch` | run settings; `evaluations` must hold at least one batch |
 
