@@ -16,6 +16,18 @@ TEMPLATE = "templates/si_cell.sp.j2"
 CONFIGURATION = "signoff/si_cell.toml"
 
 
+def in_pool(work):
+    """(what work() returns, None), or (None, the exit status) when a time-out or a signal stopped it."""
+    try:
+        return work(), None
+    except RunAborted as error:
+        print(f"error: run stopped: {error}", file=sys.stderr)
+        return None, 1
+    except Stopped as error:
+        print(f"error: {error}; the workers and their ngspice runs were ended", file=sys.stderr)
+        return None, 128 + error.signum
+
+
 def size_command(arguments):
     try:
         spec = load_spec(arguments.spec)
@@ -48,18 +60,15 @@ def size_command(arguments):
     from .size import RunRefused, missed_targets, size
 
     try:
-        number, chosen, told, cache = size(spec, command, jobs, Path(arguments.work), Path(arguments.designs),
-                                           arguments.storage, arguments.worker, output, arguments.resume,
-                                           arguments.replace)
+        found, status = in_pool(lambda: size(spec, command, jobs, Path(arguments.work), Path(arguments.designs),
+                                             arguments.storage, arguments.worker, output, arguments.resume,
+                                             arguments.replace))
     except RunRefused as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    except RunAborted as error:
-        print(f"error: run stopped: {error}", file=sys.stderr)
-        return 1
-    except Stopped as error:
-        print(f"error: {error}; the workers and their ngspice runs were ended", file=sys.stderr)
-        return 128 + error.signum
+    if status is not None:
+        return status
+    number, chosen, told, cache = found
     failed = sum(1 for _, measured in told if measured.failure is not None)
     feasible = sum(1 for _, measured in told if measured.failure is None and measured.feasible(spec))
     print(f"{len(told)} candidates: {feasible} feasible, {failed} failed; trial {number} chosen"
@@ -105,14 +114,9 @@ def montecarlo_command(arguments):
         command += f" --configuration {shown_path(arguments.configuration)}"
     if arguments.bench:
         command += "".join(f" --bench {bench}" for bench in arguments.bench)
-    try:
-        samples = run(chosen, list(range(1, chosen.samples + 1)), Path(arguments.work) / "montecarlo", jobs)
-    except RunAborted as error:
-        print(f"error: run stopped: {error}", file=sys.stderr)
-        return 1
-    except Stopped as error:
-        print(f"error: {error}; the workers and their ngspice runs were ended", file=sys.stderr)
-        return 128 + error.signum
+    samples, status = in_pool(lambda: run(chosen, list(range(1, chosen.samples + 1)), Path(arguments.work) / "montecarlo", jobs))
+    if status is not None:
+        return status
     try:
         write_report(chosen, samples, command, commit_text(), chosen.design)
     except MonteCarloError as error:

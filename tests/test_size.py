@@ -235,30 +235,28 @@ def test_feasible_only_when_every_target_is_met(vout, idd, feasible):
     assert sized(spec, {"tiny_op.vout": vout, "tiny_op.idd": idd}).feasible(spec) is feasible
 
 
+# One target missed by far (idd 200 uA, two scales) beats two missed by little (0.01 V and 1 uA); with one target
+# missed each, 0.05 V under the level (half a scale) beats 40 uA over the supply (0.8 of a scale, though 40% of its bound).
+@pytest.mark.parametrize("winner, loser", [
+    ({"tiny_op.vout": 1.2, "tiny_op.idd": 200}, {"tiny_op.vout": 0.99, "tiny_op.idd": 101}),
+    ({"tiny_op.vout": 0.95, "tiny_op.idd": 90}, {"tiny_op.vout": 1.2, "tiny_op.idd": 140}),
+])
 @pytest.mark.parametrize("order", [0, 1])
-def test_among_infeasible_points_fewer_missed_targets_win_in_both_orders(order):
-    """One target missed by far (idd 200 uA, two scales) beats two missed by little (0.01 V and 1 uA)."""
+def test_the_choice_among_infeasible_points_in_both_orders(winner, loser, order):
     from almsi.size import choose
 
     spec = two_targets()
-    one = sized(spec, {"tiny_op.vout": 1.2, "tiny_op.idd": 200})
-    two = sized(spec, {"tiny_op.vout": 0.99, "tiny_op.idd": 101})
-    told = [(0, one), (1, two)] if order == 0 else [(0, two), (1, one)]
-    assert choose(spec, told)[1] is one
+    first, second = sized(spec, winner), sized(spec, loser)
+    told = [(0, first), (1, second)] if order == 0 else [(0, second), (1, first)]
+    assert choose(spec, told)[1] is first
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_among_infeasible_points_the_least_scaled_shortfall_wins_in_both_orders(order):
-    """0.05 V under the level is half a scale; 40 uA over the supply is 0.8 of a scale, though 40% of its bound."""
-    from almsi.size import choose
-
+def test_the_shortfall_counts_missed_targets_and_adds_their_scaled_shortfalls():
     spec = two_targets()
-    volts = sized(spec, {"tiny_op.vout": 0.95, "tiny_op.idd": 90})
-    current = sized(spec, {"tiny_op.vout": 1.2, "tiny_op.idd": 140})
-    told = [(0, volts), (1, current)] if order == 0 else [(0, current), (1, volts)]
-    assert choose(spec, told)[1] is volts
-    assert volts.shortfall(spec) == (1, pytest.approx(0.5))
-    assert current.shortfall(spec) == (1, pytest.approx(0.8))
+    assert sized(spec, {"tiny_op.vout": 0.95, "tiny_op.idd": 90}).shortfall(spec) == (1, pytest.approx(0.5))
+    assert sized(spec, {"tiny_op.vout": 1.2, "tiny_op.idd": 140}).shortfall(spec) == (1, pytest.approx(0.8))
+    assert sized(spec, {"tiny_op.vout": 0.99, "tiny_op.idd": 101}).shortfall(spec) == (2, pytest.approx(0.1 + 0.02))
+    assert sized(spec, {"tiny_op.vout": 1.2, "tiny_op.idd": 90}).shortfall(spec) == (0, 0)
 
 
 def test_a_run_without_a_feasible_point_says_so_and_exits_with_its_own_status(tmp_path, capsys):
