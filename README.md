@@ -57,7 +57,7 @@ The exit status of `almsi size` is 0 when the chosen point is feasible, 1 when a
 
 The outputs are `sizing.yaml` (each searched value with the trial and command that chose it), the rendered netlist, and `corners.md` and `corners.csv` with every target and objective at every corner. `pareto.md`, `pareto.csv` and `pareto.png` give the candidates that are feasible and not dominated in the objectives (pymoo's non-dominated sorting), each simulated again from scratch. The run folder `build/almsi/NAME/OPTIMIZER/seed_N/` holds the Optuna study (SQLite), every candidate's runs and `trials.csv`. Finished simulations are kept in `build/almsi/cache/` under a hash of the netlist, the deck, the corner, the kit and the versions of ngspice and almsi, so a run stopped halfway and started again with the same seed gives the same tables and runs none of them again; the chosen point and the front are never taken from the cache. A simulation that ngspice aborts, or a figure that a bench does not print, marks its candidate failed, never zero, and its log is named on the terminal. A time-out stops the whole run with the candidate and its log, and the trials already told stay in the study. With `--storage URL --worker K` several machines share one Optuna study, each worker seeded from the run seed and its index; such a table depends on finishing order and says so.
 
-`designs/si_core_sky130/` holds the run under the spec's optimizer (optuna-tpe), and `designs/si_core_sky130-optuna-nsga2/`, `-pymoo-nsga2/` and `-scipy-de/` the runs under the other three, all with seed 1, started at commit dbff747, whose spec minimises the held-noise estimate at 0 uA (`noise.held_na`). They chose trials 74 (optuna-tpe, 382.2 nA at the worst corner), 77 (optuna-nsga2, 372.3 nA), 85 (pymoo-nsga2, 433.0 nA) and 71 (scipy-de, 404.9 nA), all worst at fs_hot. In all four the supply current stays at 215.1 to 215.2 uA, because the spec does not search the bias of A1 or J, so the fronts trade noise against settling only; `signoff/pending` lists this. `python3 -m almsi.benchmark SPEC --write doc/performance.md` counts the simulations to the first feasible point with and without the analytic start, and times one batch on one core against all cores given. The page that it writes names its command and commit.
+`designs/si_core_sky130/` holds the run under the spec's optimizer (optuna-tpe), and `designs/si_core_sky130-optuna-nsga2/`, `-pymoo-nsga2/` and `-scipy-de/` the runs under the other three, all with seed 1, started at commit dbff747, whose spec minimises the held-noise estimate at 0 uA (`noise.held_na`). They chose trials 74 (optuna-tpe, 382.2 nA at the worst corner), 77 (optuna-nsga2, 372.3 nA), 85 (pymoo-nsga2, 433.0 nA) and 71 (scipy-de, 404.9 nA), all worst at fs_hot. In all four the supply current stays at 215.1 to 215.2 uA, because the spec does not search the bias of A1 or J, so the fronts trade noise against settling only; `signoff/pending` lists this. `python3 -m almsi.benchmark SPEC --write doc/performance.md` counts the simulations to the first feasible point with and without the analytic start, and times a batch of at least three candidates a worker on one core against all cores given, with the efficiency (the speed-up over the number of workers). The page that it writes names its command and commit.
 
 The corners are built exactly as signoff builds them, passive corners included, and a test compares a MIM capacitance from almsi with `signoff sim` at ss_hot. With ihp-sg13g2, every run has `PDK=ihp-sg13g2` in its environment and the kit's `.spiceinit` beside the deck, and its corners come from the `cornerMOSlv.lib` sections.
 
