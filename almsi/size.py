@@ -35,14 +35,15 @@ def label(number):
 def choose(spec, told):
     """The feasible candidate best in the first objective, the later objectives breaking ties; with none
     feasible, the one that misses the fewest targets, then the least summed shortfall in units of each
-    target's scale."""
+    target's scale. A candidate that met every target at the screening corners ranks before one that did
+    not, whose shortfall counts only those corners."""
     finished = [(number, measured) for number, measured in told if measured.failure is None]
     if not finished:
         return None
     feasible = [(number, measured) for number, measured in finished if measured.feasible(spec)]
     if feasible:
         return min(feasible, key=lambda item: (item[1].objectives(spec), item[0]))
-    return min(finished, key=lambda item: (item[1].shortfall(spec), item[0]))
+    return min(finished, key=lambda item: (bool(item[1].skipped), item[1].shortfall(spec), item[0]))
 
 
 # OUTPUTS

@@ -251,6 +251,22 @@ def test_the_choice_among_infeasible_points_in_both_orders(winner, loser, order)
     assert choose(spec, told)[1] is first
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_candidate_past_the_screen_is_chosen_before_one_screened_out_in_both_orders(order):
+    """The screened-out point misses by less at the screening corners alone; the other ran every corner."""
+    import dataclasses
+
+    from almsi.size import choose
+
+    spec = dataclasses.replace(two_targets(), screen=("ss_hot",))
+    screened_out = sized(spec, {"tiny_op.vout": 0.99, "tiny_op.idd": 90})
+    screened_out.skipped = ("tt", "ff_cold")
+    measured = sized(spec, {"tiny_op.vout": 0.9, "tiny_op.idd": 90})
+    told = [(0, screened_out), (1, measured)] if order == 0 else [(0, measured), (1, screened_out)]
+    assert screened_out.shortfall(spec) < measured.shortfall(spec)
+    assert choose(spec, told)[1] is measured
+
+
 def test_the_shortfall_counts_missed_targets_and_adds_their_scaled_shortfalls():
     spec = two_targets()
     assert sized(spec, {"tiny_op.vout": 0.95, "tiny_op.idd": 90}).shortfall(spec) == (1, pytest.approx(0.5))

@@ -35,7 +35,7 @@ Each generated netlist names the command that made it in its first line. Renderi
 
 ## Sizing
 
-`almsi size SPEC [--seed N] [--jobs N]` reads and checks the spec file before any simulation, then asks the optimizer for candidates in fixed-size batches. Each candidate is rendered from the template and measured by every bench at every corner of the configuration, in a process pool as wide as `--jobs` (by default the cores the command may use). Results are told back in candidate order, so the same spec, template, kit and seed give byte-identical tables whatever the pool does. The worst corner of each figure decides: the least for a lower bound, the greatest for an upper bound or a figure to minimise. The chosen point is the feasible candidate best in the first objective, the later objectives breaking ties. It is simulated again from scratch before anything is written. When no candidate is feasible, the point that misses the fewest targets is chosen, then the one with the least sum of shortfalls, each in units of its target's `scale`. Its files then say in their first lines that it is not feasible and which targets it misses, and the run ends with a line that begins `no feasible point`.
+`almsi size SPEC [--seed N] [--jobs N]` reads and checks the spec file before any simulation, then asks the optimizer for candidates in fixed-size batches. Each candidate is rendered from the template and measured by every bench at every corner of the configuration, in a process pool as wide as `--jobs` (by default the cores the command may use). Results are told back in candidate order, so the same spec, template, kit and seed give byte-identical tables whatever the pool does. The worst corner of each figure decides: the least for a lower bound, the greatest for an upper bound or a figure to minimise. The chosen point is the feasible candidate best in the first objective, the later objectives breaking ties. It is simulated again from scratch before anything is written. When no candidate is feasible, the point that misses the fewest targets is chosen, then the one with the least sum of shortfalls, each in units of its target's `scale`; a candidate that met every target at the screening corners comes before one that did not, whose shortfall counts only those corners. Its files then say in their first lines that it is not feasible and which targets it misses, and the run ends with a line that begins `no feasible point`.
 
 | Spec field | Meaning |
 |---|---|
