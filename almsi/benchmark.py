@@ -7,13 +7,12 @@ import concurrent.futures
 import dataclasses
 import os
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from .evaluate import evaluate
-from .netlist import shown_path
+from .netlist import commit_of, shown_path
 from .optimize import make_optimizer
 from .size import label, starting_points
 from .spec import SpecError, load_spec
@@ -169,17 +168,6 @@ def page(spec, command, commit, budget, searches, timing, cores, count):
         f"Speed-up on {cores} cores: {one[0] / every[0]:.2f}, an efficiency of {one[0] / every[0] / cores:.2f}.",
     ]
     return "\n".join(lines) + "\n"
-
-
-def commit_of(root):
-    try:
-        found = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
-                               text=True, check=True)
-        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RuntimeError(f"cannot read the commit: {error}") from None
-    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def main(argv=None):

@@ -1,13 +1,12 @@
 import argparse
 import dataclasses
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from .evaluate import RunAborted
 from .workers import Stopped
-from .netlist import shown_path
+from .netlist import commit_of, shown_path
 from .optimize import OPTIMIZERS
 from .spec import SpecError, load_spec
 
@@ -81,17 +80,6 @@ def size_command(arguments):
     return 0
 
 
-def commit_text():
-    """The commit of the working tree, and whether it has uncommitted changes, for a report's first lines."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                                 text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (not a git checkout)"
-    return f"{head} with uncommitted changes" if changed else head
-
-
 def montecarlo_command(arguments):
     from .montecarlo import DEFAULT_BENCHES, MonteCarloError, plan, run, write_report
 
@@ -118,7 +106,11 @@ def montecarlo_command(arguments):
     if status is not None:
         return status
     try:
-        write_report(chosen, samples, command, commit_text(), chosen.design)
+        try:
+            commit = commit_of(Path.cwd())
+        except RuntimeError:
+            commit = "unknown (not a git checkout)"
+        write_report(chosen, samples, command, commit, chosen.design)
     except MonteCarloError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .corners import margin
 from .evaluate import RunAborted
 from .kits import KitError, corner_header, load_corners, load_rows
 from .netlist import SizingError, load_sizing, render
@@ -196,7 +197,7 @@ def worst(values, low, high):
 
 
 def breaks(value, row):
-    return (row.get("min") is not None and value < row["min"]) or (row.get("max") is not None and value > row["max"])
+    return margin(value, row.get("min"), row.get("max")) < 0
 
 
 def statistics(samples, rows):

@@ -1,6 +1,7 @@
 import argparse
 import dataclasses
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -123,6 +124,18 @@ def render(template_path, variables):
 
 
 # COMMAND LINE
+
+def commit_of(root):
+    """The commit of the checkout at root, and whether it has uncommitted changes, for a report's first lines."""
+    try:
+        found = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
+                               text=True, check=True)
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RuntimeError(f"cannot read the commit: {error}") from None
+    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
 
 def shown_path(path):
     path = Path(path)

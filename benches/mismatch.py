@@ -20,6 +20,7 @@ from almsi.ngspice import SimulationError, bench_deck, run_deck
 from benches import error as error_bench
 from benches import settle as settle_bench
 from benches.held import HeldError, read_waves
+from benches.op import flat_core
 
 BENCHES = Path(__file__).resolve().parent
 IBIAS_UA = 10
@@ -77,20 +78,14 @@ SIDES = {
 
 def core_devices(netlist):
     """{instance: (model, w, l)} of the transistors of si_core, sizes in um."""
-    devices, inside = {}, False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "si_core"]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside:
-            match = INSTANCE.match(line.strip())
-            if match:
-                sizes = dict(re.findall(r"\b([wl])\s*=\s*([\d.eE+-]+)", match[3]))
-                if set(sizes) != {"w", "l"}:
-                    raise SimulationError(f"{netlist}: {match[1]} has no plain w and l")
-                devices[match[1]] = (match[2], float(sizes["w"]), float(sizes["l"]))
+    devices = {}
+    for line in flat_core(netlist)[1].splitlines():
+        match = INSTANCE.match(line.strip())
+        if match:
+            sizes = dict(re.findall(r"\b([wl])\s*=\s*([\d.eE+-]+)", match[3]))
+            if set(sizes) != {"w", "l"}:
+                raise SimulationError(f"{netlist}: {match[1]} has no plain w and l")
+            devices[match[1]] = (match[2], float(sizes["w"]), float(sizes["l"]))
     if not devices:
         raise SimulationError(f"{netlist}: no transistors in a .subckt si_core")
     return devices
