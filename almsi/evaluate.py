@@ -20,13 +20,18 @@ class Measured:
     values: dict                        # the template's variables as rendered
     table: dict                         # corner name -> figure -> worst value over the bench's points
     failure: str | None = None
-    skipped: tuple = ()                 # corners not run, because a target was missed at a screening corner
+    skipped: tuple = ()                 # (bench, corner) runs left out, because a target was missed at an earlier stage
+
+    def ran(self, bench, corner):
+        return (bench, corner) not in self.skipped
 
     def worst(self, spec, figure):
-        """(value, corner) of the figure's worst corner among those run."""
+        """(value, corner) of the figure's worst corner among those run; (nan, None) where its bench ran nowhere."""
         low, high = spec.sense(figure)
-        return worst([(self.table[corner.name][figure], corner.name) for corner in spec.corners
-                      if corner.name not in self.skipped], low, high)
+        bench = figure.partition(".")[0]
+        rows = [(self.table[corner.name][figure], corner.name) for corner in spec.corners
+                if self.ran(bench, corner.name)]
+        return worst(rows, low, high) if rows else (math.nan, None)
 
     def objectives(self, spec):
         return [self.worst(spec, figure)[0] for figure in spec.objectives]
@@ -41,11 +46,16 @@ class Measured:
         past = [value for value in self.violations(spec) if value > 0]
         return len(past), sum(past)
 
+    def screened_out(self, spec):
+        """Whether a bench that carries a target was left out at some corner, so that the shortfall counts
+        only the corners that ran."""
+        return any(bench in spec.target_benches() for bench, _ in self.skipped)
+
     def meets(self, spec, target):
         return margin(self.worst(spec, target.figure)[0], target.low, target.high) >= 0
 
     def feasible(self, spec):
-        return self.failure is None and all(self.meets(spec, target) for target in spec.targets)
+        return self.failure is None and not self.skipped and all(self.meets(spec, target) for target in spec.targets)
 
 
 # ONE BENCH AT ONE CORNER
@@ -93,10 +103,26 @@ def render_candidate(spec, values, folder):
     return netlist
 
 
-def meets_at(spec, table, corners):
-    """Whether every target is met at each of the corners, read from their figures."""
+def meets_at(spec, table, runs):
+    """Whether every target of the benches run is met at each of their corners, read from their figures."""
     return all(margin(table[corner.name].get(target.figure, math.nan), target.low, target.high) >= 0
-               for target in spec.targets for corner in corners)
+               for target in spec.targets for bench, corner in runs if target.figure.partition(".")[0] == bench.name)
+
+
+def stages_of(spec, screen):
+    """The runs of a candidate in the order that they are tried, as lists of (bench, corner).
+
+    Without a screen, every bench at every corner at once. With one, the benches that carry a target at
+    the screening corners, then those benches at the other corners, then the benches that give only
+    objectives, each stage only after every target of the ones before was met."""
+    every = [(bench, corner) for bench in spec.benches for corner in spec.corners]
+    if not screen:
+        return [every]
+    carried = spec.target_benches()
+    stages = [[(bench, corner) for bench, corner in every if bench.name in carried and corner.name in screen],
+              [(bench, corner) for bench, corner in every if bench.name in carried and corner.name not in screen],
+              [(bench, corner) for bench, corner in every if bench.name not in carried]]
+    return [stage for stage in stages if stage]
 
 
 def evaluate(spec, candidates, work, pool, cache=None, screen=()):
@@ -104,52 +130,48 @@ def evaluate(spec, candidates, work, pool, cache=None, screen=()):
     A failed run marks its candidate failed; a time-out stops the whole run. With a cache, finished
     runs are taken from it and new ones kept in it.
 
-    With screen, a list of corner names, a candidate runs those corners first, and the others only if it
-    meets every target there. Each candidate goes on as soon as its own screening runs are back, so the
-    workers never wait for the rest of the batch."""
-    first = [corner for corner in spec.corners if corner.name in screen]
-    stages = [first, [corner for corner in spec.corners if corner.name not in screen]] if first else [list(spec.corners)]
-    stages = [stage for stage in stages if stage]
+    With screen, a list of corner names, a candidate runs the stages of stages_of one after another and
+    stops at the first where it misses a target. Each candidate goes on as soon as its own runs are back,
+    so the workers never wait for the rest of the batch."""
+    stages = stages_of(spec, screen)
     netlists, outcomes, submitted, waiting = {}, {}, {}, {}
     stage_of, tables, failures = {}, {}, {}
 
-    def submit(label, corners):
-        for bench in spec.benches:
-            for corner in corners:
-                key = None
-                if cache is not None:
-                    key = cache.key(netlists[label][1], bench, corner, spec.kit)
-                    kept = cache.get(key)
-                    if kept is not None or key in submitted:
-                        cache.hits += 1
-                        if kept is not None:
-                            outcomes[label, bench.name, corner.name] = kept
-                        else:
-                            waiting[submitted[key]].append((label, bench, corner))
-                        continue
-                    cache.runs += 1
-                future = pool.submit(run_job, bench, corner, str(netlists[label][0]), str(Path(work) / label / bench.name), spec.kit)
-                waiting[future] = [(label, bench, corner)]
-                if key is not None:
-                    submitted[key] = future
-                    future.key = key
+    def submit(label, runs):
+        for bench, corner in runs:
+            key = None
+            if cache is not None:
+                key = cache.key(netlists[label][1], bench, corner, spec.kit)
+                kept = cache.get(key)
+                if kept is not None or key in submitted:
+                    cache.hits += 1
+                    if kept is not None:
+                        outcomes[label, bench.name, corner.name] = kept
+                    else:
+                        waiting[submitted[key]].append((label, bench, corner))
+                    continue
+                cache.runs += 1
+            future = pool.submit(run_job, bench, corner, str(netlists[label][0]), str(Path(work) / label / bench.name), spec.kit)
+            waiting[future] = [(label, bench, corner)]
+            if key is not None:
+                submitted[key] = future
+                future.key = key
 
     def finished(label):
-        return all((label, bench.name, corner.name) in outcomes for bench in spec.benches for corner in stages[stage_of[label]])
+        return all((label, bench.name, corner.name) in outcomes for bench, corner in stages[stage_of[label]])
 
     def advance(label):
         """Reads the finished stage of a candidate into its table and submits its next stage, if any."""
         while finished(label):
-            for bench in spec.benches:
-                for corner in stages[stage_of[label]]:
-                    status, payload = outcomes[label, bench.name, corner.name]
-                    if status == "failed":
-                        failures.setdefault(label, payload)
-                        continue
-                    try:
-                        tables[label][corner.name].update(corner_figures(spec, bench, corner, payload))
-                    except SimulationError as error:
-                        failures.setdefault(label, str(error))
+            for bench, corner in stages[stage_of[label]]:
+                status, payload = outcomes[label, bench.name, corner.name]
+                if status == "failed":
+                    failures.setdefault(label, payload)
+                    continue
+                try:
+                    tables[label][corner.name].update(corner_figures(spec, bench, corner, payload))
+                except SimulationError as error:
+                    failures.setdefault(label, str(error))
             last = stage_of[label] == len(stages) - 1
             if last or label in failures or not meets_at(spec, tables[label], stages[stage_of[label]]):
                 return
@@ -185,7 +207,7 @@ def evaluate(spec, candidates, work, pool, cache=None, screen=()):
 
     measured = []
     for label, values in candidates:
-        skipped = tuple(corner.name for stage in stages[stage_of[label] + 1:] for corner in stage)
+        skipped = tuple((bench.name, corner.name) for stage in stages[stage_of[label] + 1:] for bench, corner in stage)
         result = Measured(label, Path(work) / label, dict(values), tables[label], failures.get(label), skipped)
         if result.failure is None and any(not math.isfinite(value) for row in result.table.values() for value in row.values()):
             result.failure = "a figure is not a number"

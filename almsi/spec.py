@@ -86,6 +86,10 @@ class Spec:
     def figures(self):
         return list(dict.fromkeys([target.figure for target in self.targets] + list(self.objectives)))
 
+    def target_benches(self):
+        """Names of the benches that give a target's figure."""
+        return {target.figure.partition(".")[0] for target in self.targets}
+
 
 # FIELD CHECKS
 

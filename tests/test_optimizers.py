@@ -211,6 +211,70 @@ def test_an_objective_as_large_as_the_penalty_fails():
         optimize.scalar_cost(([optimize.PENALTY], [0.0]))
 
 
+# THE LINES AS CONSTRAINTS
+
+# A toy of four lines that pull against the objective: x_i >= 0.8 in units of 0.1, while the objective, the
+# sum of the x_i, is least at 0. One uniform draw meets all four with probability 0.2^4 = 0.0016, so 96
+# draws of seeded random search (seed 1) find none, and a method finds one only by driving the summed
+# shortfall down.
+TOY_LINES = 4
+TOY_BUDGET = 96
+
+
+def toy_run(method, seed=1):
+    variables = [Variable(f"x{index}", 0.0, 1.0, "linear", 0.01) for index in range(TOY_LINES)]
+    told = []
+
+    def evaluate_batch(asked):
+        outcomes = []
+        for _, values in asked:
+            x = [values[variable.name] for variable in variables]
+            outcomes.append(([sum(x)], [(0.8 - value) / 0.1 for value in x]))
+        told.extend(outcomes)
+        return outcomes
+
+    optimize.make_optimizer(method, variables, 1, TOY_LINES, seed, 8).run(TOY_BUDGET, evaluate_batch)
+    return told
+
+
+def toy_shortfall(outcome):
+    return sum(value for value in outcome[1] if value > 0)
+
+
+def test_the_toy_is_out_of_reach_of_random_search():
+    told = toy_run("optuna-random")
+    assert len(told) == TOY_BUDGET and min(toy_shortfall(outcome) for outcome in told) > 0
+
+
+@pytest.mark.parametrize("method", [
+    "optuna-tpe", "optuna-nsga2", "scipy-de",
+    pytest.param("pymoo-nsga2", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss almsi:search:pymoo_toy: with a population of one batch the least shortfall is 1.7 after "
+        "96 candidates"))),
+])
+def test_a_constrained_search_drives_the_shortfall_to_zero_then_lowers_the_objective(method):
+    told = toy_run(method)
+    assert len(told) == TOY_BUDGET
+    first = next((index for index, outcome in enumerate(told) if toy_shortfall(outcome) == 0), None)
+    assert first is not None, f"least shortfall {min(toy_shortfall(outcome) for outcome in told):.2f}"
+    feasible = [outcome[0][0] for outcome in told[first:] if toy_shortfall(outcome) == 0]
+    assert min(feasible) < feasible[0]
+
+
+def test_a_point_just_past_a_line_is_told_as_infeasible_to_optuna():
+    """0.8 - 0.79 = 0.01 past, in units of 0.1: the trial carries +0.1 and is left out of the best trials."""
+    import optuna
+
+    variables = [Variable("x0", 0.0, 1.0, "linear", 0.01)]
+    method = optimize.make_optimizer("optuna-tpe", variables, 1, 1, 1, 2)
+    (near, _), (far, _) = method.ask(2)
+    method.tell(near, ([0.79], [(0.8 - 0.79) / 0.1]))
+    method.tell(far, ([0.8], [(0.8 - 0.8) / 0.1]))
+    trials = method.study.get_trials(states=[optuna.trial.TrialState.COMPLETE])
+    assert [trial.constraints for trial in trials] == [{"target_0": pytest.approx(0.1, abs=1e-9)}, {"target_0": 0.0}]
+    assert [trial.number for trial in method.study.best_trials] == [far]
+
+
 # ANALYTIC SEED
 
 def test_a_reported_figure_follows_the_simulation_and_not_the_seed(tmp_path, monkeypatch):

@@ -1,4 +1,5 @@
 import csv
+import math
 import os
 import re
 import signal
@@ -260,7 +261,7 @@ def test_a_candidate_past_the_screen_is_chosen_before_one_screened_out_in_both_o
 
     spec = dataclasses.replace(two_targets(), screen=("ss_hot",))
     screened_out = sized(spec, {"tiny_op.vout": 0.99, "tiny_op.idd": 90})
-    screened_out.skipped = ("tt", "ff_cold")
+    screened_out.skipped = (("tiny_op", "tt"), ("tiny_op", "ff_cold"))
     measured = sized(spec, {"tiny_op.vout": 0.9, "tiny_op.idd": 90})
     told = [(0, screened_out), (1, measured)] if order == 0 else [(0, measured), (1, screened_out)]
     assert screened_out.shortfall(spec) < measured.shortfall(spec)
@@ -377,14 +378,15 @@ SCREENED = [(1, 2000), (2, 8500), (5, 12000), (10, 20000), (3, 3000), (8, 5000)]
 
 @pytest.fixture(scope="module")
 def screened(tmp_path_factory):
-    """The same six candidates measured at every corner, and with ss_hot screening the others."""
+    """The same six candidates measured at every corner, and with ss_hot screening the others; tiny_sup gives
+    only the objective, so it runs last."""
     import concurrent.futures
     import dataclasses
 
     from almsi.cache import Cache
     from almsi.evaluate import evaluate
 
-    spec = load_spec(TINY / "tiny.yaml")
+    spec = load_spec(TINY / "tiny_screen.yaml")
     fixed = {name: value for name, (value, _) in spec.fixed.items()}
     candidates = [(f"c{index}", fixed | {"w": w, "r": r}) for index, (w, r) in enumerate(SCREENED)]
     root = tmp_path_factory.mktemp("screen")
@@ -396,30 +398,69 @@ def screened(tmp_path_factory):
     return spec, screening, full, part, caches, root
 
 
-def test_a_candidate_that_misses_a_line_at_the_screen_runs_no_other_corner(screened):
+SUPPLY_EVERYWHERE = (("tiny_sup", "ff_cold"), ("tiny_sup", "tt"), ("tiny_sup", "ss_hot"))
+
+
+def stage_reached(whole):
+    if whole.table["ss_hot"]["tiny_op.vout"] < 1.06:
+        return 1
+    return 2 if min(row["tiny_op.vout"] for row in whole.table.values()) < 1.06 else 3
+
+
+def test_a_candidate_that_misses_a_line_at_the_screen_runs_no_other_run(screened):
     spec, screening, full, part, _, root = screened
+    assert {stage_reached(whole) for whole in full} == {1, 2, 3}
     for whole, cut in zip(full, part):
-        at_screen = whole.table["ss_hot"]["tiny_op.vout"] >= 1.06
-        assert cut.skipped == (() if at_screen else ("tt", "ff_cold")), cut.label
+        if stage_reached(whole) != 1:
+            continue
+        assert set(cut.skipped) == {("tiny_op", "ff_cold"), ("tiny_op", "tt"), *SUPPLY_EVERYWHERE}, cut.label
         for corner in ("tt", "ff_cold"):
-            assert (root / "screened" / cut.label / "tiny_op" / corner).exists() is at_screen
-        assert cut.feasible(screening) is whole.feasible(spec)
-        assert cut.table["ss_hot"] == whole.table["ss_hot"]
+            assert not (root / "screened" / cut.label / "tiny_op" / corner).exists()
+        assert not (root / "screened" / cut.label / "tiny_sup").exists()
+        assert not cut.feasible(screening) and cut.screened_out(screening)
+        assert cut.table["ss_hot"] == {"tiny_op.vout": whole.table["ss_hot"]["tiny_op.vout"]}
+        assert math.isnan(cut.objectives(screening)[0])
 
 
-def test_a_candidate_met_at_the_screen_and_missed_later_is_measured_at_every_corner(screened):
+def test_a_candidate_met_at_the_screen_and_missed_later_runs_every_target_and_no_objective_bench(screened):
+    spec, screening, full, part, _, root = screened
+    later = [(whole, cut) for whole, cut in zip(full, part) if stage_reached(whole) == 2]
+    assert later
+    for whole, cut in later:
+        assert set(cut.skipped) == set(SUPPLY_EVERYWHERE), cut.label
+        assert not (root / "screened" / cut.label / "tiny_sup").exists()
+        assert {corner: row["tiny_op.vout"] for corner, row in cut.table.items()} == \
+            {corner: row["tiny_op.vout"] for corner, row in whole.table.items()}
+        assert cut.violations(screening) == whole.violations(spec)
+        assert not cut.screened_out(screening) and not cut.feasible(screening)
+
+
+def test_a_candidate_that_meets_every_line_runs_every_bench_at_every_corner(screened):
     spec, screening, full, part, _, _ = screened
-    whole, cut = full[1], part[1]
-    assert whole.table["ss_hot"]["tiny_op.vout"] >= 1.06 > whole.table["ff_cold"]["tiny_op.vout"]
-    assert cut.skipped == () and cut.table == whole.table
-    assert cut.violations(screening) == whole.violations(spec)
+    met = [(whole, cut) for whole, cut in zip(full, part) if stage_reached(whole) == 3]
+    assert met
+    for whole, cut in met:
+        assert cut.skipped == () and cut.table == whole.table and cut.feasible(screening)
 
 
 def test_screening_runs_fewer_simulations(screened):
-    *_, caches, _ = screened
-    kept = sum(1 for sample in SCREENED if sample in ((5, 12000), (10, 20000), (8, 5000)))
-    assert caches["full"].runs == 3 * len(SCREENED)
-    assert caches["screened"].runs == 3 * len(SCREENED) - 2 * kept
+    spec, _, full, _, caches, _ = screened
+    runs = {1: 1, 2: 3, 3: 6}
+    assert caches["full"].runs == 6 * len(SCREENED)
+    assert caches["screened"].runs == sum(runs[stage_reached(whole)] for whole in full)
+
+
+def test_a_screened_out_candidate_is_told_with_its_objective_above_every_measured_one(screened):
+    from almsi.optimize import FAILED
+    from almsi.size import outcome, skipped_text
+
+    _, screening, full, part, _, _ = screened
+    cut = next(cut for whole, cut in zip(full, part) if stage_reached(whole) == 1)
+    objectives, violations = outcome(screening, cut)
+    assert objectives == [FAILED] and violations[0] > 0
+    assert skipped_text(screening, cut) == "tiny_op at tt ff_cold; tiny_sup at every corner"
+    kept = next(cut for whole, cut in zip(full, part) if stage_reached(whole) == 3)
+    assert outcome(screening, kept)[0] == kept.objectives(screening) and skipped_text(screening, kept) == ""
 
 
 @pytest.mark.parametrize("value, meets", [(1.06, True), (1.0599999, False)])
@@ -428,9 +469,10 @@ def test_the_screen_passes_at_the_bound_and_not_just_past_it(value, meets):
 
     spec = load_spec(TINY / "tiny.yaml")
     table = {"tt": {"tiny_op.vout": 1.2}, "ss_hot": {"tiny_op.vout": value}, "ff_cold": {}}
-    hot = [corner for corner in spec.corners if corner.name == "ss_hot"]
+    bench = spec.benches[0]
+    hot = [(bench, corner) for corner in spec.corners if corner.name == "ss_hot"]
     assert meets_at(spec, table, hot) is meets
-    assert meets_at(spec, table, [corner for corner in spec.corners if corner.name == "ff_cold"]) is False
+    assert meets_at(spec, table, [(bench, corner) for corner in spec.corners if corner.name == "ff_cold"]) is False
 
 
 def test_a_screen_of_an_unknown_corner_fails(tmp_path):
