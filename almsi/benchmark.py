@@ -146,7 +146,8 @@ def start_section(spec, command, commit, budget, searches):
         "",
         f"The spec `{spec.path.name}` ({spec.name}), searched by seeded random search (`{BASELINE}`) with and without "
         f"the analytic start, until the first candidate that meets every target at every corner, or {budget} candidates. "
-        f"A candidate is {runs} ngspice runs ({len(spec.benches)} benches at {len(spec.corners)} corners); "
+        f"A candidate is {runs} simulations ({len(spec.benches)} benches at {len(spec.corners)} corners, a simulation "
+        "being one bench at one corner, one job of the pool, which may run more than one ngspice deck); "
         "the start adds its characterization runs at tt. Candidates are counted in the order they were asked.",
         "",
         "| Seed | Random search, simulations | Analytic start, simulations | Ratio |",
@@ -169,7 +170,8 @@ def batch_section(spec, command, commit, timing, cores, count):
         generated(command, commit),
         "",
         f"The first {count} candidates of `{BASELINE}` with seed {spec.seed} on `{spec.path.name}` ({count * runs} "
-        f"ngspice runs, three or more candidates for each worker, no cache, no screening corners), each ngspice run on "
+        f"simulations of one bench at one corner, three or more candidates for each worker, no cache, no screening "
+        "corners), each ngspice run on "
         "one thread, timed by the wall clock.",
         "",
         "| Workers | Seconds | Failed candidates |",
@@ -196,7 +198,8 @@ class Trace:
 
 
 def runs_of(spec, measured):
-    """ngspice runs that a candidate took: every bench at every corner, less those it left out."""
+    """Simulations that a candidate took, one a bench at a corner: every bench at every corner, less those it
+    left out."""
     return runs_per_candidate(spec) - len(measured.skipped)
 
 
@@ -229,7 +232,7 @@ def trace_search(spec, method, seed, screened, budget, starts, work, pool):
 
 
 def first_feasible_runs(trace):
-    """ngspice runs up to and including the first feasible candidate; None when none was."""
+    """Simulations up to and including the first feasible candidate; None when none was."""
     spent = 0
     for runs, feasible, _, _ in trace.candidates:
         spent += runs
@@ -239,7 +242,7 @@ def first_feasible_runs(trace):
 
 
 def feasible_rate(trace):
-    """Feasible candidates per 100 ngspice runs."""
+    """Feasible candidates per 100 simulations."""
     runs = sum(row[0] for row in trace.candidates)
     return 100.0 * sum(1 for row in trace.candidates if row[1]) / runs if runs else math.nan
 
@@ -272,7 +275,8 @@ def methods_section(spec, command, commit, budget, traces, characterization):
         "",
         f"The spec `{spec.path.name}` ({spec.name}), {budget} candidates for each method and seed, each method told "
         "every line of the spec as a constraint. Without screening a candidate runs all its "
-        f"{runs} ngspice runs ({len(spec.benches)} benches at {len(spec.corners)} corners). With screening "
+        f"{runs} simulations ({len(spec.benches)} benches at {len(spec.corners)} corners, a simulation being one "
+        "bench at one corner, which may run more than one ngspice deck). With screening "
         f"({', '.join(spec.screen)}) it runs the benches that carry a line at those corners first, then at the "
         "others, then the benches that give only objectives, and stops at the first stage where it misses a "
         f"line. The analytic start ({characterization} characterization runs at tt, the same for every search of "

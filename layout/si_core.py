@@ -54,24 +54,45 @@ class Groups:
                          and (kind is None or device.kind == kind))
 
 
-def centroid_slots(count, minors):
-    # Minor units take mirrored pairs of slots, spread evenly over each half of the row.
-    # An odd minor unit takes the middle slot, which in an even row lies just right of the centre.
+def paired_slots(count, minors, least):
+    # Minor units take mirrored pairs of slots, spread evenly over each half of the row at offsets of at
+    # least `least` from the middle. An odd minor unit takes the middle slot, which in an even row lies just
+    # right of the centre.
     half = count // 2
-    slots = []
-    if minors % 2:
-        slots.append(half)
+    slots = [half] if minors % 2 else []
     pairs = minors // 2
     for index in range(pairs):
-        offset = int((index + 0.5) * half / pairs + 0.5)
-        offset = min(max(offset, 1), half)
-        if count % 2:
-            slots += [half - offset, half + offset]
+        if least == 1:
+            offset = int((index + 0.5) * half / pairs + 0.5)
         else:
-            slots += [half - offset, half - 1 + offset]
-    if len(set(slots)) != len(slots):
-        raise LayoutError(f"{minors} units do not fit symmetrically among {count}")
-    return sorted(slots)
+            offset = least + int((index + 0.5) * (half - least + 1) / pairs)
+        offset = min(max(offset, least), half)
+        slots += [half - offset, half + offset] if count % 2 else [half - offset, half - 1 + offset]
+    return slots
+
+
+def spread_slots(count, minors):
+    # The same mirrored rule over the whole row, ends included.
+    slots = [count // 2] if minors % 2 else []
+    for index in range(minors // 2):
+        slot = int((index + 0.5) * count / minors)
+        slots += [slot, count - 1 - slot]
+    return slots
+
+
+def centroid_slots(count, minors):
+    # The pairs keep off the ends of the row where they fit so. An odd minor unit in an even row takes the
+    # slot just right of the centre, and the pairs then keep off both middle slots if they must.
+    if not 0 <= minors <= count:
+        raise LayoutError(f"{minors} units do not fit among {count}")
+    tries = [paired_slots(count, minors, 1)]
+    if minors % 2 and count % 2 == 0:
+        tries.append(paired_slots(count, minors, 2))
+    tries.append(spread_slots(count, minors))
+    for slots in tries:
+        if len(set(slots)) == len(slots) and all(0 <= slot < count for slot in slots):
+            return sorted(slots)
+    raise LayoutError(f"{minors} units do not fit symmetrically among {count}")
 
 
 def interleave(majors, minors):
