@@ -158,14 +158,15 @@ def trial_log(spec, told):
     names = [variable.name for variable in spec.variables]
     out = io.StringIO()
     writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(["trial", *names, "feasible", *spec.objectives, "skipped", "failure"])
+    writer.writerow(["trial", *names, "feasible", *spec.objectives, "shortfall", "missed", "skipped", "failure"])
     for number, measured in told:
         if measured.failure is None:
             objectives = ["" if math.isnan(value) else figure_text(value) for value in measured.objectives(spec)]
             feasible = "yes" if measured.feasible(spec) else "no"
+            shortfall, missed = figure_text(measured.shortfall(spec)[1]), "; ".join(missed_targets(spec, measured))
         else:
-            objectives, feasible = [""] * len(spec.objectives), "failed"
-        writer.writerow([number, *[measured.values[name] for name in names], feasible, *objectives,
+            objectives, feasible, shortfall, missed = [""] * len(spec.objectives), "failed", "", ""
+        writer.writerow([number, *[measured.values[name] for name in names], feasible, *objectives, shortfall, missed,
                          skipped_text(spec, measured), measured.failure or ""])
     return out.getvalue()
 

@@ -268,6 +268,21 @@ def test_a_candidate_past_the_screen_is_chosen_before_one_screened_out_in_both_o
     assert choose(spec, told)[1] is measured
 
 
+def test_the_trial_log_gives_each_candidates_shortfall_and_missed_lines():
+    from almsi.size import trial_log
+
+    spec = two_targets()
+    met, past = sized(spec, {"tiny_op.vout": 1.2, "tiny_op.idd": 90}), sized(spec, {"tiny_op.vout": 0.95, "tiny_op.idd": 90})
+    failed = sized(spec, {})
+    failed.failure = "ngspice aborted"
+    for measured, w in ((met, 2), (past, 3), (failed, 4)):
+        measured.values = {"w": w, "r": 2000}
+    rows = list(csv.DictReader(trial_log(spec, [(0, met), (1, past), (2, failed)]).splitlines()))
+    assert [row["shortfall"] for row in rows] == ["0", "0.5", ""]
+    assert rows[0]["missed"] == "" and rows[2]["missed"] == "" and rows[2]["feasible"] == "failed"
+    assert rows[1]["missed"].startswith("tiny_op.vout >= 1") and "(0.95 at " in rows[1]["missed"]
+
+
 def test_the_shortfall_counts_missed_targets_and_adds_their_scaled_shortfalls():
     spec = two_targets()
     assert sized(spec, {"tiny_op.vout": 0.95, "tiny_op.idd": 90}).shortfall(spec) == (1, pytest.approx(0.5))
