@@ -125,3 +125,22 @@ def test_committed_core_netlist_is_the_rendered_one():
     rendered = render(ROOT / "templates/si_cell.sp.j2", values)
     committed = committed_text("cells/si_cell.spice").split("\n", 1)[1]
     assert committed.strip() == rendered.strip()
+
+
+def test_a_sizing_written_by_the_tool_names_its_command_seed_and_commit_in_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.chdir(CASES)
+    sizing = tmp_path / "sized.yaml"
+    sizing.write_text("command: almsi size divider.yaml --seed 4\nseed: 4\ncommit: abc1234\n"
+                      + (CASES / "divider.yaml").read_text())
+    output = tmp_path / "divider.spice"
+    assert main([str(sizing), "divider.sp.j2", str(output)]) == 0
+    assert output.read_text().splitlines()[1] == "* sized by: almsi size divider.yaml --seed 4, seed 4, commit abc1234"
+
+
+@pytest.mark.parametrize("head", ["command: almsi size x.yaml\nseed: yes\n", "command: [almsi]\nseed: 1\n",
+                                  "command: almsi size x.yaml\nseed: 1\ncommit: 7\n"])
+def test_a_garbled_origin_of_a_sizing_fails(tmp_path, head):
+    sizing = tmp_path / "sized.yaml"
+    sizing.write_text(head + (CASES / "divider.yaml").read_text())
+    with pytest.raises(SizingError, match="command as text"):
+        load_sizing(sizing)
