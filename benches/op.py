@@ -46,6 +46,17 @@ LINES = [
     ("gx", "gx, gate switch conductance", "mA/V", None, None),
     ("gm", "gm of M1 seen at x", "mA/V", None, None),
     ("idd", "supply current, reference included", "uA", None, row_bound(LIMITS, "idd", "max")),
+    ("hold_j_headroom", "hold: J's cascode headroom", "V", 0.0, None),
+    ("hold_j_margin", "hold: J saturation margin", "V", 0.0, None),
+    ("hold_m2_margin", "hold: M2 cascode saturation margin", "V", 0.0, None),
+    ("hold_a1_swing_margin", "hold: A1 output devices saturated, least margin", "V", 0.0, None),
+    ("hold_x", "hold: x, with iout at a following cell's sampling x", "V", None, None),
+]
+
+# With the level shift only: the follower's sink, read in both phases (design review, finding 32).
+SINK_LINES = [
+    ("sink_margin", "level-shift sink saturation margin", "V", 0.0, None),
+    ("hold_sink_margin", "hold: level-shift sink saturation margin", "V", 0.0, None),
 ]
 
 DEVICES = {
@@ -53,6 +64,9 @@ DEVICES = {
     "a1ca": "xa1ca", "a1cb": "xa1cb", "a1na": "xa1na",
 }
 QUANTITIES = ("vgs", "vds", "vth", "vdsat", "gds", "gm", "cgg")
+HELD = ("jc", "j", "m2", "a1ca", "a1na")       # devices read again in the hold state
+SINK = "xlb_0"                                  # the level shift's first sink unit
+HOLD_SWITCH = ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15"
 
 
 # DECK
@@ -94,6 +108,44 @@ def drive_a1_reference(body):
     return "\n".join(lines), nets[0]
 
 
+def hold_block(corner, iin_ua, devices):
+    """Control lines that read the hold state after the sample-state op, then set the sample state again.
+
+    The gate is held at its sampled voltage through a switch, the clocks are in the hold phase, and iout sits
+    at x of a following cell of the same kind while it samples this cell's output: x of this cell's own
+    sample state at -iin (design review, finding 26). The input source rests at 0 while its switch is open."""
+    vdd = f"{corner.vdd:g}"
+    lines = [
+        "let gate_sampled = v(gate)",
+        "alter vgatehold dc = $&gate_sampled",
+        f"alter iin dc = {-iin_ua}u",
+        "op",
+        "let x_next = v(x)",
+        "alter vout dc = $&x_next",
+        "alter iin dc = 0",
+        "alter vholdctl dc = 1",
+        "alter vphi1 dc = 0", f"alter vphi1b dc = {vdd}", "alter vphigate dc = 0", f"alter vphidummy dc = {vdd}",
+        f"alter vphi2 dc = {vdd}", "alter vphi2b dc = 0",
+        "op",
+        "let hold_x = v(x)",
+        "print hold_x",
+    ]
+    for key in devices:
+        for quantity in ("vds", "vdsat"):
+            lines += [f"let hold_{key}_{quantity} = {device_vector(key_instance(key), quantity)}",
+                      f"print hold_{key}_{quantity}"]
+    lines += [
+        "alter vholdctl dc = 0", f"alter iin dc = {iin_ua}u", f"alter vout dc = {IOUT_V}",
+        f"alter vphi1 dc = {vdd}", "alter vphi1b dc = 0", f"alter vphigate dc = {vdd}", "alter vphidummy dc = 0",
+        "alter vphi2 dc = 0", f"alter vphi2b dc = {vdd}",
+    ]
+    return "\n".join(lines)
+
+
+def key_instance(key):
+    return SINK if key == "lb" else DEVICES[key]
+
+
 def deck(corner, iin_ua, netlist=NETLIST):
     ports, body = flat_core(netlist)
     expected = {"vdd", "vss", "ibias", "iin", "iout", "phi1", "phi1_b", "phi1_gate", "phi1_dummy", "phi2", "phi2_b"}
@@ -101,12 +153,17 @@ def deck(corner, iin_ua, netlist=NETLIST):
         raise SimulationError(f"{netlist}: si_core ports {' '.join(ports)} are not the expected ones")
     body, reference = drive_a1_reference(body)
 
+    sink = any(line.split()[:1] == [SINK] for line in body.splitlines())
     probes = []
     for key, instance in DEVICES.items():
         for quantity in QUANTITIES:
             probes.append(f"let {key}_{quantity} = {device_vector(instance, quantity)}")
             probes.append(f"print {key}_{quantity}")
+    if sink:
+        for quantity in ("vds", "vdsat"):
+            probes += [f"let lb_{quantity} = {device_vector(SINK, quantity)}", f"print lb_{quantity}"]
     probe_text = "\n".join(probes)
+    hold_text = hold_block(corner, iin_ua, HELD + (("lb",) if sink else ()))
 
     return f"""* si_core operating point, {corner.name}, iin {iin_ua} uA
 {corner_header(KIT, corner)}
@@ -118,6 +175,11 @@ iin 0 iin dc {iin_ua}u ac 1
 igate 0 gate dc 0 ac 0
 vreference ref_a1 {reference} dc 0 ac 0
 vout iout 0 {IOUT_V}
+* the gate is held through this switch in the hold state only
+vgatehold gate_held 0 dc 0
+vholdctl hold_control 0 dc 0
+sgatehold gate gate_held hold_control 0 hold_switch
+{HOLD_SWITCH}
 * sample state: input and gate switches on, dummy and output switch off
 vphi1 phi1 0 {{vdd}}
 vphi1b phi1_b 0 0
@@ -138,6 +200,7 @@ print a1_out
 let jc_gate = v(vcn)
 print jc_gate
 {probe_text}
+{hold_text}
 ac dec 40 1k 10G
 wrdata loop.txt v(gate)
 ac lin 1 {AC_HZ:g} {AC_HZ:g}
@@ -255,6 +318,12 @@ def levels(raw, folder):
         "vsd": get("vsd"),
         "gate": get("gate"),
         "idd": get("idd") * 1e6,
+        "hold_j_headroom": margin("hold_jc"),
+        "hold_j_margin": margin("hold_j"),
+        "hold_m2_margin": margin("hold_m2"),
+        "hold_a1_swing_margin": min(margin("hold_a1na"), margin("hold_a1ca")),
+        "hold_x": get("hold_x"),
+        **({"sink_margin": margin("lb"), "hold_sink_margin": margin("hold_lb")} if "lb_vds" in raw else {}),
         "devices": {key: value for key, value in raw.items() if key.split("_")[0] in DEVICES},
     }
 
@@ -312,9 +381,14 @@ def run_all(work, netlist=NETLIST, configuration=CONFIGURATION, workers=None):
 
 # JUDGEMENT
 
+def lines_of(results):
+    """The budget lines, with the follower's sink where the results carry the level shift."""
+    return LINES + (SINK_LINES if any("sink_margin" in result for _, _, result in results) else [])
+
+
 def worst(results, name):
     """The value of one line nearest to or furthest past its bounds over every corner and input, and where it lies."""
-    _, text, unit, low, high = next(line for line in LINES if line[0] == name)
+    _, text, unit, low, high = next(line for line in lines_of(results) if line[0] == name)
     if low is None and high is None:
         return None
     return corners.worst([(result[name], corner, iin) for corner, iin, result in results], low, high)
@@ -323,7 +397,7 @@ def worst(results, name):
 def failing(results):
     """Lines whose worst value breaks a bound, with that value."""
     found = {}
-    for name, text, unit, low, high in LINES:
+    for name, text, unit, low, high in lines_of(results):
         picked = worst(results, name)
         if picked is not None and corners.margin(picked[0], low, high) < 0:
             found[name] = picked
@@ -342,12 +416,13 @@ def pending_rows(path=PENDING):
 # REPORT
 
 def table(results, command, commit):
-    names = [line[0] for line in LINES]
+    names = [line[0] for line in lines_of(results)]
     out = [
         "# si_core operating point",
         "",
         f"Made by `{command}` at commit {commit}, on the core `si_core` of the schematic `cells/si_cell.spice` with the switches held in",
-        f"the sample state, ibias = {IBIAS_UA} uA and iout held at {IOUT_V} V. Corners come from the signoff configuration: the locked ones and sf_cold.",
+        f"the sample state, ibias = {IBIAS_UA} uA and iout held at {IOUT_V} V; the hold lines hold the gate at its sampled voltage with iout at x of",
+        "a following cell that samples this cell's output. Corners come from the signoff configuration: the locked ones and sf_cold.",
         "",
         "## Budget lines",
         "",
@@ -355,7 +430,7 @@ def table(results, command, commit):
         "|---|---|---|---|---|---|",
     ]
     bad = failing(results)
-    for name, text, unit, low, high in LINES:
+    for name, text, unit, low, high in lines_of(results):
         picked = worst(results, name)
         if picked is None:
             continue

@@ -215,6 +215,10 @@ def test_worst_takes_the_greatest_for_an_upper_bound_in_both_orders():
     ("k_loop", 1.001, 0.999),
     ("tau", 7.99, 8.01),
     ("idd", 399.0, 401.0),
+    ("hold_j_headroom", 0.001, -0.001),
+    ("hold_j_margin", 0.001, -0.001),
+    ("hold_m2_margin", 0.001, -0.001),
+    ("hold_a1_swing_margin", 0.001, -0.001),
 ])
 def test_a_value_just_past_each_bound_fails(name, passing, past):
     assert name not in op.failing([("tt", 0, point(**{name: passing}))])
@@ -289,7 +293,8 @@ def test_pending_rows_are_read(tmp_path):
 
 def printed(**values):
     raw = {f"{key}_{quantity}": 0.5 for key in op.DEVICES for quantity in op.QUANTITIES}
-    raw.update(idd=1e-4, gate=0.5, vsd=0.1, a1_out=0.5, jc_gate=0.9)
+    raw.update({f"hold_{key}_{quantity}": 0.5 for key in op.HELD for quantity in ("vds", "vdsat")})
+    raw.update(idd=1e-4, gate=0.5, vsd=0.1, a1_out=0.5, jc_gate=0.9, hold_x=0.5)
     raw.update(values)
     return raw
 
@@ -305,6 +310,63 @@ def test_a1_cascode_margin_is_the_least_of_the_two_cascodes_in_both_orders(first
 def test_a1_swing_margin_is_the_least_of_its_two_devices_in_both_orders(first, second):
     found = op.levels(printed(**{f"{first}_vds": -0.3, f"{first}_vdsat": -0.2, f"{second}_vds": -0.5, f"{second}_vdsat": -0.2}), "run")
     assert found["a1_swing_margin"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("first, second", [("hold_a1na", "hold_a1ca"), ("hold_a1ca", "hold_a1na")])
+def test_the_hold_swing_margin_is_the_least_of_its_two_devices_in_both_orders(first, second):
+    found = op.levels(printed(**{f"{first}_vds": -0.3, f"{first}_vdsat": -0.2, f"{second}_vds": -0.5, f"{second}_vdsat": -0.2}), "run")
+    assert found["hold_a1_swing_margin"] == pytest.approx(0.1, abs=1e-12)
+    assert found["a1_swing_margin"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_a_hold_reading_that_ngspice_did_not_print_fails():
+    raw = printed()
+    del raw["hold_jc_vds"]
+    with pytest.raises(SimulationError, match="hold_jc_vds"):
+        op.levels(raw, "run")
+
+
+def test_the_sink_lines_come_only_with_the_level_shift():
+    plain = op.levels(printed(), "run")
+    shifted = op.levels(printed(lb_vds=0.3, lb_vdsat=0.2, hold_lb_vds=0.1, hold_lb_vdsat=0.2), "run")
+    assert "sink_margin" not in plain and [name for name, *_ in op.lines_of([("tt", 0, plain)])] == [name for name, *_ in op.LINES]
+    assert shifted["sink_margin"] == pytest.approx(0.1, abs=1e-12)
+    assert shifted["hold_sink_margin"] == pytest.approx(-0.1, abs=1e-12)
+    assert "hold_sink_margin" in op.failing([("tt", 0, point(**{key: shifted[key] for key in ("sink_margin", "hold_sink_margin")}))])
+
+
+def test_hold_lines_at_zero_input_repeat_the_sample_state(results):
+    """At 0 uA a following cell samples at this cell's own x, so the held gate gives the sample state's margins
+    again; a hold that lost the sampled gate voltage or the clock phases would not."""
+    for corner, iin, found in results:
+        if iin == 0:
+            assert found["hold_j_headroom"] == pytest.approx(found["j_headroom"], abs=0.002), corner
+            assert found["hold_m2_margin"] == pytest.approx(found["m2_margin"], abs=0.002), corner
+            assert found["hold_x"] == pytest.approx(found["gate"], abs=0.01), corner
+
+
+def test_a_cell_holding_plus_50_ua_feeds_a_follower_sampling_minus_50_ua(results):
+    """x in the hold state at +50 uA lies below the sample-state x (the gate) of -50 uA, since the cell draws
+    its 50 uA from iout through the output switch, and at -50 uA above that of +50 uA, since it drives 50 uA
+    out. With the sign of the following cell's input swapped, x at +50 uA would lie above the gate of +50 uA,
+    over 0.1 V higher."""
+    table = {(corner, iin): found for corner, iin, found in results}
+    for corner in {corner for corner, _ in table}:
+        low, high = table[corner, -50]["gate"], table[corner, 50]["gate"]
+        assert high - low > 0.1
+        assert low - (high - low) < table[corner, 50]["hold_x"] < low, corner
+        assert high < table[corner, -50]["hold_x"] < high + (high - low), corner
+
+
+def test_the_hold_state_catches_m2_out_of_saturation_that_the_sample_state_misses(tmp_path):
+    """Attempt 3's chosen point with the level shift, fs_hot, -50 uA: in the sample state M2 keeps its margin,
+    while holding into a following cell's x it leaves saturation (design review, finding 26)."""
+    netlist = Path(__file__).parent.parent / "designs" / "si_core_sky130_a3" / "si_core_sky130_a3.spice"
+    corner = next(corner for corner in load_corners(op.CONFIGURATION) if corner.name == "fs_hot")
+    found = op.run_point(corner, -50, tmp_path, netlist)
+    assert found["m2_margin"] > 0.1 and found["hold_m2_margin"] < -0.05
+    assert found["hold_x"] > found["gate"] + 0.5
+    assert "sink_margin" in found and "hold_sink_margin" in found
 
 
 def test_a_missing_ac_file_fails(tmp_path):
