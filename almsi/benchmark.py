@@ -279,7 +279,7 @@ def methods_section(spec, command, commit, budget, traces, characterization):
         "bench at one corner, which may run more than one ngspice deck). With screening "
         f"({', '.join(spec.screen)}) it runs the benches that carry a line at those corners first, then at the "
         "others, then the benches that give only objectives, and stops at the first stage where it misses a "
-        f"line. The analytic start ({characterization} characterization runs at tt, the same for every search of "
+        f"line. The analytic start ({characterization} characterization run{'' if characterization == 1 else 's'} at tt, the same for every search of "
         "a seed) gives the first candidates and is not counted. The shortfall is summed over the missed lines "
         "in units of each line's scale; the least is that of the infeasible candidates that ran every corner of "
         "the lines.",
