@@ -24,7 +24,7 @@ CHANNEL = re.compile(r"onoise_total\.m\.(x[a-z0-9_]+)\.msky130_fd_pr__[np]fet_01
 
 
 def deck(corner, iin_ua=0, band=BAND, netlist=op.NETLIST):
-    text = op.deck(corner, iin_ua, netlist)
+    text = op.deck(corner, iin_ua, netlist, hold=False)
     control = text.index(".control")
     return text[:control] + f""".control
 noise v(gate) iin {band} 1

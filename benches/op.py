@@ -146,7 +146,9 @@ def key_instance(key):
     return SINK if key == "lb" else DEVICES[key]
 
 
-def deck(corner, iin_ua, netlist=NETLIST):
+def deck(corner, iin_ua, netlist=NETLIST, hold=True):
+    """The operating-point deck; without hold it reads the sample state only and has no hold switch, as the
+    static noise bench needs, whose analysis counts every element."""
     ports, body = flat_core(netlist)
     expected = {"vdd", "vss", "ibias", "iin", "iout", "phi1", "phi1_b", "phi1_gate", "phi1_dummy", "phi2", "phi2_b"}
     if set(ports) != expected:
@@ -163,7 +165,12 @@ def deck(corner, iin_ua, netlist=NETLIST):
         for quantity in ("vds", "vdsat"):
             probes += [f"let lb_{quantity} = {device_vector(SINK, quantity)}", f"print lb_{quantity}"]
     probe_text = "\n".join(probes)
-    hold_text = hold_block(corner, iin_ua, HELD + (("lb",) if sink else ()))
+    hold_text = hold_block(corner, iin_ua, HELD + (("lb",) if sink else ())) if hold else ""
+    hold_elements = f"""* the gate is held through this switch in the hold state only
+vgatehold gate_held 0 dc 0
+vholdctl hold_control 0 dc 0
+sgatehold gate gate_held hold_control 0 hold_switch
+{HOLD_SWITCH}""" if hold else ""
 
     return f"""* si_core operating point, {corner.name}, iin {iin_ua} uA
 {corner_header(KIT, corner)}
@@ -175,11 +182,7 @@ iin 0 iin dc {iin_ua}u ac 1
 igate 0 gate dc 0 ac 0
 vreference ref_a1 {reference} dc 0 ac 0
 vout iout 0 {IOUT_V}
-* the gate is held through this switch in the hold state only
-vgatehold gate_held 0 dc 0
-vholdctl hold_control 0 dc 0
-sgatehold gate gate_held hold_control 0 hold_switch
-{HOLD_SWITCH}
+{hold_elements}
 * sample state: input and gate switches on, dummy and output switch off
 vphi1 phi1 0 {{vdd}}
 vphi1b phi1_b 0 0

@@ -418,3 +418,10 @@ def test_command_exits_non_zero_when_a_line_fails():
     done = subprocess.run([sys.executable, "-c", code], cwd=op.ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert "fails: k = 1.200 at tt" in done.stderr
+
+
+def test_the_sample_state_deck_of_the_noise_bench_has_no_hold_switch():
+    corner = next(corner for corner in load_corners(op.CONFIGURATION) if corner.name == "tt")
+    with_hold, without = op.deck(corner, 0), op.deck(corner, 0, hold=False)
+    assert "sgatehold" in with_hold and "alter vholdctl dc = 1" in with_hold
+    assert "sgatehold" not in without and "hold_" not in without
