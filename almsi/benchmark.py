@@ -48,17 +48,28 @@ def runs_per_candidate(spec):
     return len(spec.benches) * len(spec.corners)
 
 
+def fresh_folder(path):
+    """An empty run folder; an earlier one of the same name is removed."""
+    path = Path(path)
+    if path.exists():
+        shutil.rmtree(path)
+    path.mkdir(parents=True)
+    return path
+
+
+def study_optimizer(spec, method, seed, batch, starts, run, study):
+    """The method on the spec's variables, its study kept in the run folder."""
+    return make_optimizer(method, spec.variables, len(spec.objectives), len(spec.targets), seed, batch, starts,
+                          f"sqlite:///{run / 'study.db'}", study)
+
+
 def search(spec, seed, started, budget, work, pool):
     """Seeded random search from the spec until its first feasible candidate or the budget."""
     spec = dataclasses.replace(spec, seed=seed, optimizer=BASELINE, start=spec.start if started else None)
-    run = Path(work) / f"{'start' if started else 'random'}_seed_{seed}"
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
+    run = fresh_folder(Path(work) / f"{'start' if started else 'random'}_seed_{seed}")
     starts = starting_points(spec, run)
     extra = characterization_runs(run) if started else 0
-    optimizer = make_optimizer(BASELINE, spec.variables, len(spec.objectives), len(spec.targets), seed, spec.batch,
-                               starts, f"sqlite:///{run / 'study.db'}", f"benchmark-{seed}")
+    optimizer = study_optimizer(spec, BASELINE, seed, spec.batch, starts, run, f"benchmark-{seed}")
     fixed = {name: value for name, (value, _) in spec.fixed.items()}
     told = []
 
@@ -68,8 +79,7 @@ def search(spec, seed, started, budget, work, pool):
         told.extend(zip([number for number, _ in asked], measured))
         if first_feasible(told, spec) is not None:
             raise Found
-        return [None if found.failure is not None else (found.objectives(spec), found.violations(spec))
-                for found in measured]
+        return [outcome(spec, found) for found in measured]
 
     try:
         optimizer.run(budget, evaluate_batch)
@@ -94,12 +104,8 @@ def batch_size(spec, cores):
 
 def batch_seconds(spec, jobs, work, count):
     """Wall time of the first count candidates of the seeded random search, without the cache, on jobs workers."""
-    run = Path(work) / f"batch_jobs_{jobs}"
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    optimizer = make_optimizer(BASELINE, spec.variables, len(spec.objectives), len(spec.targets), spec.seed,
-                               count, (), f"sqlite:///{run / 'study.db'}", "batch")
+    run = fresh_folder(Path(work) / f"batch_jobs_{jobs}")
+    optimizer = study_optimizer(spec, BASELINE, spec.seed, count, (), run, "batch")
     fixed = {name: value for name, (value, _) in spec.fixed.items()}
     batch = [(label(number), fixed | values) for number, values in optimizer.ask(count)]
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -206,12 +212,8 @@ def runs_of(spec, measured):
 def trace_search(spec, method, seed, screened, budget, starts, work, pool):
     """One search of the method for the budget, with or without the spec's screening corners."""
     spec = dataclasses.replace(spec, seed=seed, optimizer=method, screen=spec.screen if screened else ())
-    run = Path(work) / f"{method}_seed_{seed}_{'screened' if screened else 'unscreened'}"
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    optimizer = make_optimizer(method, spec.variables, len(spec.objectives), len(spec.targets), seed, spec.batch,
-                               starts, f"sqlite:///{run / 'study.db'}", f"methods-{method}-{seed}")
+    run = fresh_folder(Path(work) / f"{method}_seed_{seed}_{'screened' if screened else 'unscreened'}")
+    optimizer = study_optimizer(spec, method, seed, spec.batch, starts, run, f"methods-{method}-{seed}")
     fixed = {name: value for name, (value, _) in spec.fixed.items()}
     told = []
 
@@ -394,10 +396,7 @@ def compare(spec, arguments, budget, cores):
     with concurrent.futures.ProcessPoolExecutor(max_workers=cores) as pool:
         starts, characterization = {}, None
         for seed in arguments.seeds:
-            folder = work / f"start_seed_{seed}"
-            if folder.exists():
-                shutil.rmtree(folder)
-            folder.mkdir(parents=True)
+            folder = fresh_folder(work / f"start_seed_{seed}")
             starts[seed] = starting_points(dataclasses.replace(spec, seed=seed), folder)
             characterization = characterization_runs(folder)
         plan = [(method, seed, screened) for method in arguments.methods for seed in arguments.seeds
