@@ -57,7 +57,7 @@ The exit status of `almsi size` is 0 when the chosen point is feasible, 1 when a
 
 The outputs are `sizing.yaml` (each searched value with the trial and command that chose it), the rendered netlist, and `corners.md` and `corners.csv` with every target and objective at every corner. `pareto.md`, `pareto.csv` and `pareto.png` give the candidates that are feasible and not dominated in the objectives (pymoo's non-dominated sorting), each simulated again from scratch. The run folder `build/almsi/NAME/OPTIMIZER/seed_N/` holds the Optuna study (SQLite), every candidate's runs and `trials.csv`. Finished simulations are kept in `build/almsi/cache/` under a hash of the netlist, the deck, the corner, the kit and the versions of ngspice and almsi, so a run stopped halfway and started again with the same seed gives the same tables and runs none of them again; the chosen point and the front are never taken from the cache. A simulation that ngspice aborts, or a figure that a bench does not print, marks its candidate failed, never zero, and its log is named on the terminal. A time-out stops the whole run with the candidate and its log, and the trials already told stay in the study. With `--storage URL --worker K` several machines share one Optuna study, each worker seeded from the run seed and its index; such a table depends on finishing order and says so.
 
-`designs/si_core_sky130/` holds the run under the spec's optimizer (optuna-tpe), and `designs/si_core_sky130-optuna-nsga2/`, `-pymoo-nsga2/` and `-scipy-de/` the runs under the other three, all with seed 1, started at commit dbff747, whose spec minimises the held-noise estimate at 0 uA (`noise.held_na`). They chose trials 74 (optuna-tpe, 382.2 nA at the worst corner), 77 (optuna-nsga2, 372.3 nA), 85 (pymoo-nsga2, 433.0 nA) and 71 (scipy-de, 404.9 nA), all worst at fs_hot. In all four the supply current stays at 215.1 to 215.2 uA, because the spec does not search the bias of A1 or J, so the fronts trade noise against settling only; `signoff/pending` lists this. `python3 -m almsi.benchmark PART SPEC --write doc/performance.md` writes one section of the performance page and keeps the others: `start` counts the simulations to the first feasible point with and without the analytic start; `batch` times a batch of at least three candidates a worker on one core against all cores given, with the efficiency (the speed-up over the number of workers); `methods` runs each optimizer for the spec's budget with and without its screening corners and gives the simulations to the first feasible point, the feasible candidates per 100 simulations and the least summed shortfall. Each section names its command and commit.
+`designs/si_core_sky130/` holds the run under the spec's optimizer (optuna-tpe), and `designs/si_core_sky130-optuna-nsga2/`, `-pymoo-nsga2/` and `-scipy-de/` the runs under the other three, all with seed 1, started at commit dbff747, whose spec minimises the held-noise estimate at 0 uA (`noise.held_na`). They chose trials 74 (optuna-tpe, 382.2 nA at the worst corner), 77 (optuna-nsga2, 372.3 nA), 85 (pymoo-nsga2, 433.0 nA) and 71 (scipy-de, 404.9 nA), all worst at fs_hot. In all four the supply current stays at 215.1 to 215.2 uA, because the spec does not search the bias of A1 or J, so the fronts trade noise against settling only; `signoff/pending` lists this. The cell's own spec, `specs/si_cell_sky130.yaml` (the level shift), and the first topology's, `specs/si_cell_sky130_first.yaml`, hold every line of the operating-point budget at six corners, the hold lines included; their runs at commit b49f3ac found no feasible point, and their outputs lie under `designs/search/` so that a point that is not feasible does not replace the cell's sizing (the noise study of si_cell, "The topology of si_cell"). `python3 -m almsi.benchmark PART SPEC --write doc/performance.md` writes one section of the performance page and keeps the others: `start` counts the simulations to the first feasible point with and without the analytic start; `batch` times a batch of at least three candidates a worker on one core against all cores given, with the efficiency (the speed-up over the number of workers); `methods` runs each optimizer for the spec's budget with and without its screening corners and gives the simulations to the first feasible point, the feasible candidates per 100 simulations and the least summed shortfall. Each section names its command and commit.
 
 Every optimizer is told each target as a constraint (a violation above 0 when missed, in units of the target's scale). Optuna's TPE and NSGA-II samplers and pymoo's NSGA-II rank an infeasible candidate below every feasible one and infeasible candidates by their summed violation, and scipy-de gives an infeasible candidate a cost above every feasible one that grows with its summed violation. So while no feasible point is known, each of these methods follows the summed shortfall of the lines, and only then the objectives; seeded random search (`optuna-random`) reads no outcome. A test holds this on a toy of four lines, where pymoo-nsga2 with a population of one batch is a listed miss.
 

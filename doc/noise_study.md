@@ -87,3 +87,34 @@ Three attempts do not yet show the row out of reach. They are searches of 48 can
 - The snr bench fails on the three chosen points. The thermal density of A1's 42 to 50 um input devices lies 12.1% off the white fit at 1 GHz (attempt 1, tt), more than the 10% that the bench allows, so no source is written. The SNR above is the estimate only.
 - Attempt 3's chosen point cannot be drawn yet. The layout interleaves M1 with its replica symmetrically, and five units against five do not fit.
 - The signoff `out_of_reach` field cannot be given to the snr row from the project's configuration, because the row lives in the locked limits file and a second row of the same name is refused.
+
+## The topology of si_cell
+
+`si_cell` is still the hand sizing of the first layout. Two sizing runs of the tool looked for a point that meets every line of the operating-point budget at the six corners, at the bounds of the design review: 50 mV of triode margin for M1 (finding 21), tau at most 8 ns, K at least 1.5, the damping read through A1 at least 1.0, A1's peaking at most 3 dB (finding 24), the supply at most 400 uA, and the hold lines of J's cascode, J, M2 and A1's output, which `benches.op` reads since commit ee8b771 with the gate held at its sampled voltage and iout at x of a following cell that samples this cell's output. Both ran at commit b49f3ac with optuna-tpe, seed 1, 400 candidates in batches of 16, screened at sf_cold, fs_hot and ss_cold, on three workers each (cores 2 to 7 shared by the two runs), and wrote their outputs under `designs/search/`, so that a point that is not feasible does not replace the sizing of the signed-off cell:
+
+- `almsi size specs/si_cell_sky130_first.yaml --seed 1 --jobs 3 --work /tmp/runs21/work --designs designs/search`
+- `almsi size specs/si_cell_sky130.yaml --seed 1 --jobs 3 --work /tmp/runs21/work --designs designs/search`
+
+| Spec | Topology | Variables | Feasible of 400 | Simulations | Chosen point | Lines it misses (fresh simulation) | Held noise, worst |
+|---|---|---|---|---|---|---|---|
+| `si_cell_sky130_first` | attempt 1's, with M1's width, length and units, J's cascode and MS searched | 26 | 0 | 1200, 81 of them from the cache | trial 203 | M1 triode margin 0.0393 V (sf_cold), A1 peaking 3.13 dB (ff_cold) | 322.3 nA (fs_hot) |
+| `si_cell_sky130` | the first with the level shift of attempts 2 and 3 | 34 | 0 | 1200 | trial 387 | M1 triode margin 0.0417 V (sf_cold), J headroom -0.019 V (ss_hot), K 0.73 (sf_cold), k_loop 0.42 (ss_cold), hold J headroom -0.159 V (ss_hot), hold sink margin -0.082 V (ss_cold) | 139.5 nA (fs_hot) |
+
+### The first topology
+
+Every one of the 400 candidates missed a line at sf_cold, so none ran the noise bench during the search, and the least summed shortfall stayed at 0.213 line scales from candidate 126 on (M1's triode margin alone). The search drove VSD down to three replica units, 0.046 V at sf_cold, and M1 up to nine units of 8/0.5 um. The operating-point bench on the chosen point (`benches.op.run_point` at sf_cold, the same commit) reads:
+
+| sf_cold | abs(Vt) | abs(Vov) | VSD | triode margin | gate |
+|---|---|---|---|---|---|
+| +50 uA (M1 at 50 uA) | 1.156 V | 0.086 V | 0.0464 V | 0.039 V | 0.468 V |
+| -50 uA (M1 at 150 uA) | 1.156 V | 0.266 V | 0.0457 V | 0.220 V | 0.287 V |
+
+There J's cascode keeps 0.021 V of headroom in the sample state and 0.0007 V in the hold state. In triode abs(Vov) = I / (beta VSD) + VSD / 2, so I / (beta VSD) is 0.063 V at 50 uA and 0.243 V at 150 uA (not three times 0.063, since beta falls as the overdrive rises). The 10.4 mV that the margin lacks at 50 uA asks for 0.073 V there, a beta 1.17 times smaller at the same VSD; the term at 150 uA grows by the same factor, to 0.283 V, so the gate falls by about 40 mV and J's cascode leaves saturation by about 0.02 V in the sample state and 0.04 V in the hold state. Both lines bind at sf_cold, where the replica gives the largest VSD and pfet_01v8 the largest abs(Vt). This is the conflict that attempt 1 found, now with M1's size, J's cascode and MS searched as well; 400 candidates did not find a point on the right side of it, and the arithmetic above shows none near the chosen one.
+
+### The level shift
+
+Here too every candidate missed a line at sf_cold, fs_hot or ss_cold, and two failed because the two-port of the sample loop read a negative gm. The least summed shortfall at the screening corners fell from 16.05 to 4.52 line scales. The chosen point, simulated again at every corner, misses six lines. The sample loop through the follower is underdamped at every corner (K 0.73 to 0.96, k_loop 0.42 to 0.54), as in attempts 2 and 3. In the hold state x follows iout to the x of a following cell, and J's cascode leaves saturation by 0.159 V at ss_hot; the follower's sink is in triode in the hold state at ss_cold, ss_hot and sf_cold (design review, findings 26 and 32). Its held-noise estimate is 89.4 to 139.5 nA over the corners, worst at fs_hot, less than half that of the first topology's chosen point, but not that of a feasible point. The hold lines, which no earlier attempt held, add two misses to those of attempts 2 and 3.
+
+### Which topology
+
+Neither topology has a feasible point in these runs, so the cell keeps the first topology at the hand sizing of the first layout, and no point of the tool is drawn. The cell's spec is `specs/si_cell_sky130.yaml`, the level shift, because the first topology cannot keep the 50 mV margin and J's headroom together at sf_cold, while the level shift lifts x above the gate in the sample state and its misses (the damping of the loop through the follower, the hold state of x and of the sink) lie in parts that a change of the follower and the loop around it may still mend. What that change is belongs to the fourth attempt of section 1.6 of the almsi architecture (VSD at the largest value that the gate floor allows, L of M1 searched, J degenerated, A1's pair wide and in weak inversion), which is where the next sizing of the cell starts.
