@@ -137,10 +137,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         rows = measure(arguments.netlist, arguments.work)
+        text = table(rows, f"python3 -m benches.floor --netlist {arguments.netlist} at commit {op.commit_text()}")
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(table(rows, f"python3 -m benches.floor --netlist {arguments.netlist} at commit {op.commit_text()}"), end="")
+    print(text, end="")
     return 0
 
 

@@ -84,3 +84,9 @@ def test_the_gate_drop_of_a_smaller_m1_against_a_second_simulation(tmp_path):
     measured = seven.gate_high - six_high["gate"]
     assert six_high["j_headroom"] > 0
     assert measured == pytest.approx(predicted, rel=0.3), f"predicted {predicted:.4f} V, measured {measured:.4f} V"
+
+
+def test_a_point_with_m1_out_of_triode_fails_the_command(monkeypatch, capsys):
+    monkeypatch.setattr(floor, "measure", lambda netlist, work: [floor.Corner("ss_cold", 1.71, 1.1, 0.4, 0.19, 0.5, 0.2, 0.1)])
+    assert floor.main(["--work", "unused"]) == 1
+    assert "not in triode" in capsys.readouterr().err
