@@ -118,3 +118,36 @@ Here too every candidate missed a line at sf_cold, fs_hot or ss_cold, and two fa
 ### Which topology
 
 Neither topology has a feasible point in these runs, so the cell keeps the first topology at the hand sizing of the first layout, and no point of the tool is drawn. The cell's spec is `specs/si_cell_sky130.yaml`, the level shift, because the first topology cannot keep the 50 mV margin and J's headroom together at sf_cold, while the level shift lifts x above the gate in the sample state and its misses (the damping of the loop through the follower, the hold state of x and of the sink) lie in parts that a change of the follower and the loop around it may still mend. What that change is belongs to the fourth attempt of section 1.6 of the almsi architecture (VSD at the largest value that the gate floor allows, L of M1 searched, J degenerated, A1's pair wide and in weak inversion), which is where the next sizing of the cell starts.
+
+## The gate-floor bound
+
+Section 1.6 of the almsi architecture puts the largest VSD near 0.15 V for L >= 1 um: with the triode margin m at 50 uA and the square law, the gate of M1 at 150 uA sits at vdd - abs(Vt) - 3 m - 2 VSD at sf_cold, and a level shift that sinks its current needs about 0.1 V under it. `benches.floor` reads the same bound off the operating-point bench. In triode abs(Vov) = I / (beta VSD) + VSD / 2, and the ratio k of the two terms I / (beta VSD) at -50 uA and at +50 uA takes the place of the square law's 3. It carries J's own current at the corner and the fall of beta as the overdrive rises. A beta that leaves exactly 50 mV of margin at +50 uA then puts the gate at -50 uA at vdd - abs(Vt) - k (0.05 + VSD / 2) - VSD / 2, and a floor F allows at most VSD = 2 (vdd - abs(Vt) - 0.05 k - F) / (k + 1). F is 0.1 V under a level shift, and in the first topology the gate less J's cascode headroom at -50 uA, the least gate that keeps J's cascode saturated when x is the gate.
+
+On the hand-sized cell (M1 seven units of 5/0.5 um), `python3 -m benches.floor --netlist /work/main/cells/si_cell.spice at commit bb6ea8d`:
+
+| Corner | vdd | abs(Vt) | VSD | abs(Vov) +50 uA | abs(Vov) -50 uA | margin | k | gate -50 uA | gate with 50 mV margin | first floor | largest VSD, first | largest VSD, shift |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 | 0.985 | 0.0872 | 0.135 | 0.387 | 0.047 | 3.77 | 0.427 | 0.418 | 0.309 | 0.133 | 0.221 |
+| ss_hot | 1.71 | 0.904 | 0.1037 | 0.138 | 0.396 | 0.034 | 3.99 | 0.410 | 0.347 | 0.358 | 0.099 | 0.203 |
+| ss_cold | 1.71 | 1.113 | 0.0987 | 0.113 | 0.300 | 0.015 | 3.91 | 0.297 | 0.159 | 0.261 | 0.057 | 0.123 |
+| fs_hot | 1.89 | 0.837 | 0.0792 | 0.159 | 0.478 | 0.080 | 3.66 | 0.574 | 0.685 | 0.357 | 0.220 | 0.330 |
+| ff_cold | 1.89 | 1.083 | 0.0707 | 0.127 | 0.368 | 0.057 | 3.62 | 0.438 | 0.463 | 0.252 | 0.162 | 0.228 |
+| sf_cold | 1.71 | 1.149 | 0.1042 | 0.109 | 0.283 | 0.005 | 4.07 | 0.277 | 0.094 | 0.251 | 0.042 | 0.102 |
+
+k is 3.6 to 4.1, not 3, and it is largest at sf_cold, where J runs about 7% under its 100 uA (`almsi:measure:idd_sum`). The bound is then set at sf_cold. Under a level shift VSD can be at most 0.102 V there, and the hand cell's VSD (0.104 V at sf_cold) already sits on it. In the first topology the bound is 0.042 V, so a point that keeps both the margin and J's cascode at sf_cold needs VSD under about 0.04 V. The first topology's best point of the search above gives the same picture (its sf_cold row, same command with `--netlist designs/search/si_cell_sky130_first/si_cell_sky130_first.spice`):
+
+| sf_cold | 1.71 | 1.156 | 0.0466 | 0.086 | 0.266 | 0.039 | 3.89 | 0.287 | 0.245 | 0.267 | 0.038 | 0.106 |
+
+Its VSD of 0.0466 V lies above its bound of 0.038 V. This is why that search ended 10 mV short of the margin.
+
+At the bound, gds of M1 at 150 uA is what the hand cell has at sf_cold, -50 uA: 7 units of 0.153 mA/V, 1.07 mA/V at VSD = 0.102 V. Finding 33 of the design review gave 0.80 mA/V at 0.15 V. A1's input noise reaches x with gds squared, so the 1.8 times that finding 33 expected from raising VSD to 0.15 V is not there at L = 0.5 um.
+
+The ratio k is held to a second simulation (`tests/test_floor.py`). At tt, M1 at six units instead of seven lowers beta by 6/7 with VSD unchanged, so by k read at seven units the gate at -50 uA should fall by k (7/6 - 1) (abs(Vov) at +50 uA - VSD / 2) = 57.2 mV. The operating-point bench on the six-unit netlist gives 60.8 mV, and the test allows 30%.
+
+Not done yet for this bound:
+
+- L of M1 other than 0.5 um. The hand sizing at L = 1 um puts the replica's VSD at 0.227 V at sf_cold and M1 out of triode, so a reading there needs a point sized for that length.
+- The window of x under a level shift.
+- A1's least equivalent conductance with the supply current that the 400 uA row leaves for it and the bandwidth that tau needs.
+- The floors of M1, J and the shift, the held noise that the bound gives at fs_hot against the row's 56.0 nA, and its comparison with the held-noise estimate.
+- The fourth attempt. Its planned VSD range of 0.10 to 0.16 V lies at or above this bound at L = 0.5 um.
