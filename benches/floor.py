@@ -26,6 +26,7 @@ import sys
 from pathlib import Path
 
 from almsi.kits import load_corners
+from almsi.netlist import shown_path
 from almsi.ngspice import SimulationError
 from benches import op
 
@@ -137,7 +138,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         rows = measure(arguments.netlist, arguments.work)
-        text = table(rows, f"python3 -m benches.floor --netlist {arguments.netlist} at commit {op.commit_text()}")
+        text = table(rows, f"python3 -m benches.floor --netlist {shown_path(arguments.netlist)} at commit {op.commit_text()}")
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -123,7 +123,7 @@ Neither topology has a feasible point in these runs, so the cell keeps the first
 
 Section 1.6 of the almsi architecture puts the largest VSD near 0.15 V for L >= 1 um: with the triode margin m at 50 uA and the square law, the gate of M1 at 150 uA sits at vdd - abs(Vt) - 3 m - 2 VSD at sf_cold, and a level shift that sinks its current needs about 0.1 V under it. `benches.floor` reads the same bound off the operating-point bench. In triode abs(Vov) = I / (beta VSD) + VSD / 2, and the ratio k of the two terms I / (beta VSD) at -50 uA and at +50 uA takes the place of the square law's 3. It carries J's own current at the corner and the fall of beta as the overdrive rises. A beta that leaves exactly 50 mV of margin at +50 uA then puts the gate at -50 uA at vdd - abs(Vt) - k (0.05 + VSD / 2) - VSD / 2, and a floor F allows at most VSD = 2 (vdd - abs(Vt) - 0.05 k - F) / (k + 1). F is 0.1 V under a level shift, and in the first topology the gate less J's cascode headroom at -50 uA, the least gate that keeps J's cascode saturated when x is the gate.
 
-On the hand-sized cell (M1 seven units of 5/0.5 um), `python3 -m benches.floor --netlist /work/main/cells/si_cell.spice at commit bb6ea8d`:
+On the hand-sized cell (M1 seven units of 5/0.5 um), `python3 -m benches.floor` (the netlist `cells/si_cell.spice`) at commit bb6ea8d gives:
 
 | Corner | vdd | abs(Vt) | VSD | abs(Vov) +50 uA | abs(Vov) -50 uA | margin | k | gate -50 uA | gate with 50 mV margin | first floor | largest VSD, first | largest VSD, shift |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
