@@ -46,7 +46,7 @@ The spec `si_core_sky130_a1.yaml` (si_core_sky130_a1), 48 candidates for each me
 
 This section is written by hand from the runs named in it; the sections above are the runs themselves.
 
-- **Efficiency of one batch.** Before: one batch of 8 candidates on 6 workers at commit 2a99f63 ran 3.07 times faster than on one worker, an efficiency of 0.51 (the page of that commit). That batch held fewer than two candidates a worker. The same batch was timed again at commit 0973b4e, the code before screening, by a script that was not committed, on six cores with nothing else on them: 559.2 s on one worker against 94.9 s on six, an efficiency of 0.98, with the workers busy 94% of the wall time. So the 0.51 was not a wait in the code of that commit, and its cause was not found. After: 7.12 times on 8 workers, 0.89, for 24 candidates at commit 73a5826 (the batch section above). Both before and after, `evaluate` hands every simulation of a batch to the pool at once; since commit cf8126b each candidate also goes on to its next stage as soon as its own runs are back.
+- **Efficiency of one batch.** Before: one batch of 8 candidates on 6 workers at commit 2a99f63 ran 3.07 times faster than on one worker, an efficiency of 0.51 (the page of that commit). That batch held fewer than two candidates a worker. The same batch was timed again at commit 0973b4e, the code before screening, by a script that was not committed, on six cores with nothing else on them: 559.2 s on one worker against 94.9 s on six, an efficiency of 0.98, with the workers busy 94% of the wall time. The pool code of the two commits is the same (every simulation of a batch handed to the pool at once); the benches differ. So the 0.51 did not reproduce, and its cause was not found. After: 7.12 times on 8 workers, 0.89, for 24 candidates at commit 73a5826 (the batch section above). Both before and after, `evaluate` hands every simulation of a batch to the pool at once; since commit cf8126b each candidate also goes on to its next stage as soon as its own runs are back.
 - **Where the workers still wait.** A sizing run tells the optimizer a whole batch before it asks for the next, so at the end of each batch the workers wait for its last simulations. With screening a batch is uneven: most candidates stop after three short runs of the operating-point bench, and the few that go on run the noise bench at six corners. This wait was not measured.
 - **Screening.** On the spec of attempt 1, 48 candidates took 576 simulations without screening and 144 with it, for each of the three methods (the methods section above, commit b18fbe7). Every candidate missed a line at the screening corners, so none ran the noise bench. Random search asks the same candidates either way, and its least short candidate is the same one: 0.769 line scales over every corner, 0.759 over the screening corners alone, where K reads 1.42 at sf_cold instead of its worst, 1.415 at ss_hot. For optuna-tpe and pymoo-nsga2 the least shortfall (0.872 and 0.877 line scales, M1's triode margin at sf_cold) is that of one of the analytic start's candidates, which neither method improved on within 48 candidates.
 - **The lines as constraints.** Every method has been told each line as a constraint since commit 2e52d2b: Optuna's TPE and NSGA-II samplers and pymoo's NSGA-II rank infeasible candidates by their summed violation, and scipy-de's cost grows with it. So there is no before and after for this part; a test on a toy of four lines (`tests/test_optimizers.py`) shows optuna-tpe, optuna-nsga2 and scipy-de finding the feasible corner of the toy where random search does not, and pymoo-nsga2 with a population of one batch failing to, which is listed in `signoff/pending`.
