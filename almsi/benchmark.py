@@ -17,7 +17,7 @@ from pathlib import Path
 from .evaluate import evaluate
 from .netlist import commit_of, shown_path
 from .optimize import OPTIMIZERS, make_optimizer
-from .size import label, missed_targets, outcome, starting_points
+from .size import choose, label, missed_targets, outcome, starting_points
 from .spec import SpecError, load_spec
 
 BASELINE = "optuna-random"
@@ -227,9 +227,9 @@ def trace_search(spec, method, seed, screened, budget, starts, work, pool):
     rows = tuple((runs_of(spec, found), found.feasible(spec),
                   None if found.failure is not None else found.shortfall(spec)[1],
                   found.screened_out(spec)) for found in told)
-    finished = [found for found in told if found.failure is None and not found.feasible(spec)]
-    least = min(finished, key=lambda found: (found.screened_out(spec), found.shortfall(spec)[1]), default=None)
-    missed = "; ".join(missed_targets(spec, least)) if least is not None else ""
+    # size's own choice among infeasible points: those that ran every target corner first, then the least shortfall
+    least = choose(spec, [(number, found) for number, found in enumerate(told) if not found.feasible(spec)])
+    missed = "; ".join(missed_targets(spec, least[1])) if least is not None else ""
     return Trace(method, seed, screened, rows, missed)
 
 

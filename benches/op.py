@@ -68,6 +68,16 @@ HELD = ("jc", "j", "m2", "a1ca", "a1na")       # devices read again in the hold 
 SINK = "xlb_0"                                  # the level shift's first sink unit
 HOLD_SWITCH = ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15"
 
+# The clock sources: name, node, and whether it is high in the sample state; the hold state has each one inverted.
+CLOCKS = (("vphi1", "phi1", True), ("vphi1b", "phi1_b", False), ("vphigate", "phi1_gate", True),
+          ("vphidummy", "phi1_dummy", False), ("vphi2", "phi2", False), ("vphi2b", "phi2_b", True))
+
+
+def clock_alters(corner, sample):
+    """Control lines that set every clock source to the sample state, or to the hold state."""
+    vdd = f"{corner.vdd:g}"
+    return [f"alter {name} dc = {vdd if high == sample else 0}" for name, _, high in CLOCKS]
+
 
 # DECK
 
@@ -114,7 +124,6 @@ def hold_block(corner, iin_ua, devices):
     The gate is held at its sampled voltage through a switch, the clocks are in the hold phase, and iout sits
     at x of a following cell of the same kind while it samples this cell's output: x of this cell's own
     sample state at -iin (design review, finding 26). The input source rests at 0 while its switch is open."""
-    vdd = f"{corner.vdd:g}"
     lines = [
         "let gate_sampled = v(gate)",
         "alter vgatehold dc = $&gate_sampled",
@@ -124,8 +133,7 @@ def hold_block(corner, iin_ua, devices):
         "alter vout dc = $&x_next",
         "alter iin dc = 0",
         "alter vholdctl dc = 1",
-        "alter vphi1 dc = 0", f"alter vphi1b dc = {vdd}", "alter vphigate dc = 0", f"alter vphidummy dc = {vdd}",
-        f"alter vphi2 dc = {vdd}", "alter vphi2b dc = 0",
+        *clock_alters(corner, sample=False),
         "op",
         "let hold_x = v(x)",
         "print hold_x",
@@ -136,8 +144,7 @@ def hold_block(corner, iin_ua, devices):
                       f"print hold_{key}_{quantity}"]
     lines += [
         "alter vholdctl dc = 0", f"alter iin dc = {iin_ua}u", f"alter vout dc = {IOUT_V}",
-        f"alter vphi1 dc = {vdd}", "alter vphi1b dc = 0", f"alter vphigate dc = {vdd}", "alter vphidummy dc = 0",
-        "alter vphi2 dc = 0", f"alter vphi2b dc = {vdd}",
+        *clock_alters(corner, sample=True),
     ]
     return "\n".join(lines)
 
@@ -166,6 +173,7 @@ def deck(corner, iin_ua, netlist=NETLIST, hold=True):
             probes += [f"let lb_{quantity} = {device_vector(SINK, quantity)}", f"print lb_{quantity}"]
     probe_text = "\n".join(probes)
     hold_text = hold_block(corner, iin_ua, HELD + (("lb",) if sink else ())) if hold else ""
+    clock_text = "\n".join(f"{name} {node} 0 {'{vdd}' if high else 0}" for name, node, high in CLOCKS)
     hold_elements = f"""* the gate is held through this switch in the hold state only
 vgatehold gate_held 0 dc 0
 vholdctl hold_control 0 dc 0
@@ -184,12 +192,7 @@ vreference ref_a1 {reference} dc 0 ac 0
 vout iout 0 {IOUT_V}
 {hold_elements}
 * sample state: input and gate switches on, dummy and output switch off
-vphi1 phi1 0 {{vdd}}
-vphi1b phi1_b 0 0
-vphigate phi1_gate 0 {{vdd}}
-vphidummy phi1_dummy 0 0
-vphi2 phi2 0 0
-vphi2b phi2_b 0 {{vdd}}
+{clock_text}
 .control
 op
 let idd = -i(vsupply)

@@ -184,6 +184,8 @@ def test_screening_keeps_each_candidates_feasibility_and_runs_fewer_decks(screen
     for full, cut in zip(whole.candidates, part.candidates):
         if not cut[3]:
             assert cut[2] == pytest.approx(full[2], abs=0)
+    # the least short candidate of each run names the one line of the tiny spec that it misses
+    assert whole.missed.startswith("tiny_op.vout >= 1.06 (") and part.missed.startswith("tiny_op.vout >= 1.06 (")
 
 
 @pytest.mark.parametrize("order", [0, 1])
