@@ -18,7 +18,19 @@ The tool is proven on `si_cell`, a PMOS SI memory cell on SKY130 at 1.8 V that i
 | `phi1_gate`, `phi1_dummy` | input | gate switch and its dummy |
 | `phi2`, `phi2_b` | input | output switch, on when `phi2` is high |
 
-The top cell `si_cell` adds the switch driver `si_driver` of section 3.3 of the Dynamic Current Mirror Library, fed by the single clock `clk` (high is the sample phase): one NAND, two NOR gates and inverters, with wide NMOS devices in the NOR that drives MS and a delay pair between the gate-switch and dummy drives. Its ports are `vdd`, `vss`, `clk`, `ibias`, `iin` and `iout`, and the six switch signals become internal nets. The driver outputs and the nets `gate`, `x` and `drain` are labelled in the layout for the benches. `python3 -m benches.op --write doc/operating_point.md` prints the operating-point budget at the five locked corners and sf_cold, in the sample state and in the hold state (the gate held at its sampled voltage, iout at x of a following cell that samples this cell's output, and with the level shift the margin of its sink in both phases), `python3 -m benches.noise_static tt` lists the share of each device in the gate noise, and `python3 -m benches.floor` gives the gate floor of M1 at each corner and the largest VSD that it allows.
+The top cell `si_cell` adds the switch driver `si_driver` of section 3.3 of the Dynamic Current Mirror Library, fed by the single clock `clk` (high is the sample phase): one NAND, two NOR gates and inverters, with wide NMOS devices in the NOR that drives MS and a delay pair between the gate-switch and dummy drives. Its ports are in the table below, and the six switch signals become internal nets. The driver outputs and the nets `gate`, `x` and `drain` are labelled in the layout for the benches.
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | as on `si_core` |
+| `ibias` | input | 10 uA reference current sunk by the cell |
+| `iin` | input | signal current, -50 to +50 uA, while `clk` is high |
+| `iout` | output | held current while `clk` is low |
+| `clk` | input | high for the sample phase, with edges of 0.2 ns as the benches drive them, and neighbouring cells on complementary edges without skew |
+
+The figures of the error row are for that clock. With edges of a few nanoseconds, or with the clock of a neighbouring cell a fraction of a nanosecond early, the error row fails, because the output switch of the preceding cell opens while the gate switch of the sampling cell is still on.
+
+`python3 -m benches.op --write doc/operating_point.md` prints the operating-point budget at the five locked corners and sf_cold, in the sample state and in the hold state (the gate held at its sampled voltage, iout at x of a following cell that samples this cell's output, and with the level shift the margin of its sink in both phases), `python3 -m benches.noise_static tt` lists the share of each device in the gate noise, and `python3 -m benches.floor` gives the gate floor of M1 at each corner and the largest VSD that it allows.
 
 ## Set-up and use
 
@@ -69,11 +81,11 @@ The corners are built exactly as signoff builds them, passive corners included, 
 
 The benches of `si_cell` (`benches/mismatch.py`) are the error, settle and supply decks of the signoff configuration and a pairs bench. The pairs bench reads the operating point in the sample state and gives the current mismatch of J against the ibias diode it mirrors (from the drain currents) and of M1 against its VSD replica (from the mean threshold difference times gm/ID of M1). `montecarlo.md` and `montecarlo.csv` in the design folder give the mean, sigma and worst sample of each figure, and the samples past each specification row. The sigma of each pair is compared with eqs. 57 and 58 of the Combinational Mismatch Reduction, from the kit's threshold matching constant and the drawn areas, and the share of samples within 1% with eq. 59.
 
-The report of `si_cell` (`designs/si_cell_sky130/montecarlo.md`, 100 samples at tt, run at commit c93627e) has no sample past a binding row. The error is 0.174% of full scale on average, 0.265% at worst. The sigma of J against its reference is 0.91% against 1.11% by eq. 57, and that of M1 against its replica 0.92% against 1.01%.
+The report of `si_cell` (`designs/si_cell_sky130/montecarlo.md`, 100 samples at tt, run at commit c93627e on the schematic with the ideal source and load of the error bench) has no sample past a binding row. The error is 0.174% of full scale on average, 0.265% at worst. The sigma of J against its reference is 0.91% against 1.11% by eq. 57, and that of M1 against its replica 0.92% against 1.01%.
 
 ## Benches
 
-`signoff run` simulates these decks on the extracted `si_cell` at the five locked corners and sf_cold, and the error bench also on ten fixed-seed mismatch samples at tt. Each deck drives `clk` at 5 MHz (sample phase high, 99.8 ns) and feeds `iin` from an ideal source that conducts only while the input switch is on, as the output of a previous cell would. The output flows into a source at an x-node voltage that the cell itself showed in a sample phase, kept by an ideal track-and-hold in the deck. A held output is the current into `iout` averaged over the last 16 ns of a hold phase, and each post script (`python3 -m benches.NAME`) fails with a message, printing no figure, on a missing or garbled waveform.
+`signoff run` simulates these decks on the extracted `si_cell` at the five locked corners and sf_cold, and the error bench also on ten fixed-seed mismatch samples at tt. Each deck drives `clk` at 5 MHz (sample phase high, 99.8 ns) and feeds `iin` from an ideal source that conducts only while the input switch is on, as the output of a previous cell would. The output flows into a source at an x-node voltage that the cell itself showed in a sample phase, kept by an ideal track-and-hold in the deck. This load leaves out the input switch of a following si_cell, which lies between `iout` and the x node of that cell and holds `iout` at a lower voltage, where the output resistance of the cell is smaller. In a chain of cells the error is therefore larger than the figures of this bench, and at sf_cold it comes close to the limit of the error row. No bench of the project runs a chain. A held output is the current into `iout` averaged over the last 16 ns of a hold phase, and each post script (`python3 -m benches.NAME`) fails with a message, printing no figure, on a missing or garbled waveform.
 
 | Bench | Stimulus | Prints |
 |---|---|---|
