@@ -18,19 +18,7 @@ The tool is proven on `si_cell`, a PMOS SI memory cell on SKY130 at 1.8 V that i
 | `phi1_gate`, `phi1_dummy` | input | gate switch and its dummy |
 | `phi2`, `phi2_b` | input | output switch, on when `phi2` is high |
 
-The top cell `si_cell` adds the switch driver `si_driver` of section 3.3 of the Dynamic Current Mirror Library, fed by the single clock `clk` (high is the sample phase): one NAND, two NOR gates and inverters, with wide NMOS devices in the NOR that drives MS and a delay pair between the gate-switch and dummy drives. Its ports are in the table below, and the six switch signals become internal nets. The driver outputs and the nets `gate`, `x` and `drain` are labelled in the layout for the benches.
-
-| Port | Direction | Description |
-|---|---|---|
-| `vdd`, `vss` | supply | as on `si_core` |
-| `ibias` | input | 10 uA reference current sunk by the cell |
-| `iin` | input | signal current, -50 to +50 uA, while `clk` is high |
-| `iout` | output | held current while `clk` is low |
-| `clk` | input | high for the sample phase, with edges of 0.2 ns as the benches drive them, and neighbouring cells on complementary edges without skew |
-
-The figures of the error row are for that clock. With edges of a few nanoseconds, or with the clock of a neighbouring cell a fraction of a nanosecond early, the error row fails, because the output switch of the preceding cell opens while the gate switch of the sampling cell is still on.
-
-`python3 -m benches.op --write doc/operating_point.md` prints the operating-point budget at the five locked corners and sf_cold, in the sample state and in the hold state (the gate held at its sampled voltage, iout at x of a following cell that samples this cell's output, and with the level shift the margin of its sink in both phases), `python3 -m benches.noise_static tt` lists the share of each device in the gate noise, and `python3 -m benches.floor` gives the gate floor of M1 at each corner and the largest VSD that it allows.
+The top cell `si_cell` adds the switch driver `si_driver` of section 3.3 of the Dynamic Current Mirror Library, fed by the single clock `clk` (high is the sample phase): one NAND, two NOR gates and inverters, with wide NMOS devices in the NOR that drives MS and a delay pair between the gate-switch and dummy drives. Its ports are `vdd`, `vss`, `clk`, `ibias`, `iin` and `iout`, and the six switch signals become internal nets. The figures of the error row are for a `clk` with edges of 0.2 ns, as the benches drive it, and for neighbouring cells clocked on complementary edges without skew. With edges of a few nanoseconds, or with the clock of a neighbouring cell a fraction of a nanosecond early, the error row fails, because the output switch of the preceding cell opens while the gate switch of the sampling cell is still on. The driver outputs and the nets `gate`, `x` and `drain` are labelled in the layout for the benches. `python3 -m benches.op --write doc/operating_point.md` prints the operating-point budget at the five locked corners and sf_cold, in the sample state and in the hold state (the gate held at its sampled voltage, iout at x of a following cell that samples this cell's output, and with the level shift the margin of its sink in both phases), `python3 -m benches.noise_static tt` lists the share of each device in the gate noise, and `python3 -m benches.floor` gives the gate floor of M1 at each corner and the largest VSD that it allows.
 
 ## Set-up and use
 
